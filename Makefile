@@ -1,0 +1,72 @@
+# vmsece: builds from source into build/. Run from the project root.
+#
+#   make logic        the sequencer: synthesis, Liberty cell models, Verilator .so, stdcell netlist
+#   make logic-test   Icarus self-check and reset test on the RTL and on the netlist;
+#                     prints "failures = N" and "x_outputs = N" (sums of the four runs)
+#   make clean        removes what these targets built
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+# Yosys's abc hangs where TMPDIR is long and TERM unset.
+export TMPDIR := /tmp
+
+LOGIC      := build/logic
+SEQ_SYN    := $(LOGIC)/seq_syn.v
+CELLS_LIB  := $(LOGIC)/cells_lib.v
+SEQ_SO     := $(LOGIC)/seq.so
+SEQ_TR     := $(LOGIC)/seq_stdcell.spice
+LOGIC_RTL  := rtl/seq.sv
+LOGIC_NET  := $(SEQ_SYN) $(CELLS_LIB)
+
+.PHONY: logic logic-test clean
+
+# ---------------- logic ----------------
+logic: $(SEQ_SYN) $(CELLS_LIB) $(SEQ_SO) $(SEQ_TR)
+
+$(LOGIC):
+	mkdir -p $@
+
+$(SEQ_SYN): rtl/seq.sv scripts/seq_syn.tcl | $(LOGIC)
+	yosys -q -l $(LOGIC)/seq_syn.log -c scripts/seq_syn.tcl
+
+$(CELLS_LIB): $(SEQ_SYN) scripts/cells_lib.tcl
+	yosys -q -l $(LOGIC)/cells_lib.log -c scripts/cells_lib.tcl
+
+# vlnggen names the library after its first .v argument and works in the current folder, so
+# the netlist and its cell models go into one seq.v in a fresh folder. Two build jobs at most.
+$(SEQ_SO): rtl/seq_io.sv $(SEQ_SYN) $(CELLS_LIB)
+	rm -rf $(LOGIC)/vl && mkdir -p $(LOGIC)/vl
+	cat $(SEQ_SYN) $(CELLS_LIB) > $(LOGIC)/vl/seq.v
+	cd $(LOGIC)/vl && ngspice vlnggen -- --top-module seq_io --build-jobs 2 -Wno-fatal \
+	  ../../../rtl/seq_io.sv seq.v > vlnggen.log 2>&1
+	@test -f $(LOGIC)/vl/seq.so || { tail -20 $(LOGIC)/vl/vlnggen.log; echo "vlnggen made no seq.so"; exit 1; }
+	mv $(LOGIC)/vl/seq.so $@
+
+$(SEQ_TR): $(SEQ_SYN) scripts/seq_stdcell.py
+	python3 scripts/seq_stdcell.py $(SEQ_SYN) $@
+
+# ---------------- logic-test ----------------
+# Each run prints its own counts; a run that does not reach its last line stops the target.
+logic-test: $(LOGIC_NET)
+	@f=0; x=0; \
+	for view in rtl net; do \
+	  if [ $$view = rtl ]; then src="$(LOGIC_RTL)"; else src="$(LOGIC_NET)"; fi; \
+	  for tb in seq reset; do \
+	    run=$(LOGIC)/tb_$${tb}_$$view; \
+	    iverilog -g2012 -o $$run.vvp tests/logic/tb_$$tb.sv $$src || exit 1; \
+	    vvp -n $$run.vvp > $$run.log 2>&1; \
+	    grep '^FAIL' $$run.log; \
+	    nf=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $$run.log | tail -1); \
+	    nx=$$(sed -n 's/^x_outputs = \([0-9]*\)$$/\1/p' $$run.log | tail -1); \
+	    if [ -z "$$nf" ] || [ -z "$$nx" ]; then echo "logic-test: tb_$$tb on $$view did not finish; see $$run.log"; exit 1; fi; \
+	    echo "tb_$${tb}_$$view: failures $$nf, x_outputs $$nx"; \
+	    f=$$((f + nf)); x=$$((x + nx)); \
+	  done; \
+	done; \
+	echo "failures = $$f"; \
+	echo "x_outputs = $$x"
+
+# ---------------- clean ----------------
+clean:
+	rm -rf $(LOGIC)

@@ -1,0 +1,24 @@
+halfcycle: whole circuit, Voc = {voc} (0.6 V), VSTORE = {vstore}, beam from 1 ms
+* Figure: energy_pct = energy stored per half cycle as a share of 2 Cp Voc^2, the worst of
+* the two half cycles of the second beam period ([4, 6] and [6, 8] ms).
+.param voc=0.6 vstore=1.8 tbeam=1m tpd=1 pdinit=0
+.include cells/nvc.spice
+.include cells/vmdiode.spice
+.include cells/vhi.spice
+.include cells/core.spice
+.include cells/ref.spice
+.include cells/lsup.spice
+.include cells/drvn.spice
+.include cells/drvp.spice
+.include cells/pwr.spice
+.include cells/vmsece.spice
+.include benches/harvest_fixture.inc
+.tran 1u 8m 0 5u uic
+.control
+save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+.endc
+.end

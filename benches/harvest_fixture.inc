@@ -1,0 +1,52 @@
+* Shared fixture of the whole-circuit harvest benches (included after the deck's .params).
+* Parameters the deck sets: voc (V), vstore (V, the store's precharge), tbeam (s, the beam's
+* start, a current zero), tpd (s, PD's step; beyond the run for none), pdinit (PD's level
+* before the step as a share of VDDL: 0 = PD rises at tpd, 1 = PD falls at tpd).
+* Beam: 2 pi fP Cp Voc sin(2 pi fP (t - tbeam)) in parallel with Cp = 18 nF (the bench model).
+* Inductor: 2.2 mH with 17.5 ohm in series (Q = 20 at its 25 kHz resonance with Cp), with a
+* 1 pF board load at each end; VLI is a zero-volt probe of the inductor current (positive from
+* LXA to LXB). Store: 47 uF precharged to vstore. Supplies, CLK, PD and RSTN come through
+* source impedance with real edges.
+.param cp=18n fp=250 lx=2.2m rlx=17.5 cstore=47u
+.param ibeam={2*3.14159265358979*fp*cp*voc}
+IBEAM VN VP SIN(0 {ibeam} {fp} {tbeam} 0 0)
+CP VP VN {cp}
+* inductor and board
+LX LXA LXM {lx}
+RLX LXM LXI {rlx}
+VLI LXI LXB 0
+CBA LXA 0 1p
+CBB LXB 0 1p
+* store (ideal capacitor: the bench's energy meter), precharged by its initial condition;
+* the run starts from uic: every other node at 0 V, the supplies ramping up through their RC
+CST VST_C 0 {cstore} ic={vstore}
+* zero-volt probe of the current from the store into the macro's VSTORE pin
+VSTP VST_C VSTORE 0
+* supplies: VCHIP 10 ohm and 100 nF, VDDL 10 ohm and 100 nF (the board's decoupling)
+VCHIP vchip_src 0 {vdd}
+RCHIP vchip_src VCHIP 10
+CCHIP VCHIP 0 100n
+VDDLS vddl_src 0 {vddl}
+RDDL vddl_src VDDL 10
+CDDL VDDL 0 100n
+* 32.768 kHz clock, 20 ns edges, 1 kohm
+VCLK clk_src 0 PULSE(0 {vddl} 7.6u 20n 20n 15.24u 30.518u)
+RCLK clk_src CLK 1k
+* asynchronous reset released at 2 us; PD steps at tpd (see pdinit)
+VRST rst_src 0 PWL(0 0 2u 0 2.02u {vddl})
+RRST rst_src RSTN 1k
+VPD pd_src 0 PWL(0 {pdinit*vddl} {tpd} {pdinit*vddl} {tpd+20n} {(1-pdinit)*vddl})
+RPD pd_src PD 1k
+* parameter monitors, so that the post script reads the run's settings from the table
+VMVOC m_voc 0 {voc}
+VMVST m_vstore 0 {vstore}
+VMVDD m_vdd 0 {vdd}
+VMVDL m_vddl 0 {vddl}
+VMTB m_tbeam 0 {tbeam}
+VMTPD m_tpd 0 {tpd}
+* the macro
+XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
+CLARM ARMED 0 20f
+CLVM VM 0 20f
+CLFLT FAULT 0 20f
+.option method=gear reltol=1e-4

@@ -1,0 +1,24 @@
+protect: whole circuit, Voc = 3.0 V, VSTORE = 3.0 V from a SECE start, two beam periods
+* Figures: vp_peak_v = peak |V_P - V_N| over the two periods from the beam start at 1 ms;
+* max V(LXB), min V(LXA), V(LXA) - V(VHI).
+.param voc=3.0 vstore=3.0 tbeam=1m tpd=1 pdinit=0
+.include cells/nvc.spice
+.include cells/vmdiode.spice
+.include cells/vhi.spice
+.include cells/core.spice
+.include cells/ref.spice
+.include cells/lsup.spice
+.include cells/drvn.spice
+.include cells/drvp.spice
+.include cells/pwr.spice
+.include cells/vmsece.spice
+.include benches/harvest_fixture.inc
+.tran 1u 9m 0 5u uic
+.control
+save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+.endc
+.end

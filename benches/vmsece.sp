@@ -1,0 +1,24 @@
+vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 1 ms, second period [4, 8] ms (VM-SECE)
+* Figures: gain = P_STORE / (Cp fP Voc^2) over the second beam period, extractions and
+* FAULTs per period, LX and V_P stress, residual on Cp per extraction, mean VCHIP current.
+.param voc=2.0 vstore=2.5 tbeam=1m tpd=1 pdinit=0
+.include cells/nvc.spice
+.include cells/vmdiode.spice
+.include cells/vhi.spice
+.include cells/core.spice
+.include cells/ref.spice
+.include cells/lsup.spice
+.include cells/drvn.spice
+.include cells/drvp.spice
+.include cells/pwr.spice
+.include cells/vmsece.spice
+.include benches/harvest_fixture.inc
+.tran 1u 8m 0 5u uic
+.control
+save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+.endc
+.end

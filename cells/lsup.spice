@@ -1,0 +1,21 @@
+* lsup: level shifter from the 1.2 V logic (VDDL) to a high rail VH (VCHIP or VHI).
+* Cross-coupled sg13_hv PMOS latch flipped by sg13_hv NMOS pull-downs; static current
+* is leakage only, and the output is defined whenever VDDL and VH are up.
+* Ports: IN (VDDL-level) VDDL VH VSS OUT (= IN, 0/VH) OUTB (= not IN, 0/VH)
+.subckt lsup IN VDDL VH VSS OUT OUTB
+* input inverter on VDDL gives the complementary drive; lv devices, VDDL is their rail
+XMI1 INB IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.25p as=0.25p pd=2.16u ps=2.16u
+XMI2 INB IN VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ad=0.38p as=0.38p pd=2.92u ps=2.92u
+* pull-downs: hv NMOS driven by only 1.08 V at ss (Vth ~0.6 V): wide so that they overpower
+* the latch PMOS by ~10x at the slow corner
+XMN1 XB IN VSS VSS sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN2 XA INB VSS VSS sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* latch PMOS: narrow and long so that the NMOS wins with 1.08 V on its gate
+XMP1 XB XA VH VH sg13_hv_pmos w=0.5u l=1.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP2 XA XB VH VH sg13_hv_pmos w=0.5u l=1.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* output inverters on VH restore sharp edges for the driver that follows
+XMO1 OUT XB VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMO2 OUT XB VH VH sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMO3 OUTB XA VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMO4 OUTB XA VH VH sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends lsup

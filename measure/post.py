@@ -1,0 +1,117 @@
+"""Post scripts of the whole-circuit benches: read the run's waveform table and print the
+bench's figures as `name = value` lines.
+
+    python3 -m measure.post harvest    (vmsece, sece, protect, halfcycle)
+
+The table (harvest.txt in $SIGNOFF_DIR, or the folder given as the second argument) holds the
+run's settings as monitor columns v(m_voc), v(m_vstore), v(m_tbeam), so the figures use the
+values that were simulated. Timeline: the beam starts at a current zero at tbeam (1 ms), its
+current zeros (and the extractions) fall at tbeam + k/(2 fP), so the window [4, 8] ms runs
+from one current peak to the next four half cycles later: the run's second beam period.
+"""
+import os
+import sys
+
+from . import harvest, timing
+from .waves import MeasureError, crossings, read_table, value_at
+
+CP = 18e-9
+FP = 250.0
+C_STORE = 47e-6
+PERIOD = 1 / FP
+
+
+def harvest_figures(tab):
+    t = tab.t
+    voc = tab["v(m_voc)"][0]
+    tbeam = tab["v(m_tbeam)"][0]
+    vdd = tab["v(m_vdd)"][0]
+    vddl = tab["v(m_vddl)"][0]
+    t1 = tbeam + 3 * PERIOD / 4
+    t2 = t1 + PERIOD
+    if t2 > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"the run ends at {t[-1]:g} s, before the period's end {t2:g} s")
+    t2 = min(t2, t[-1])
+    vst = tab["v(vstore)"]
+    out = {}
+    p = harvest.pstore(t, vst, C_STORE, t1, t2)
+    out["pstore_uw"] = p * 1e6
+    out["gain"] = p / harvest.p_far(CP, FP, voc)
+    win = harvest.half_cycle_windows(tbeam, FP, 2, 2)
+    pct = harvest.energy_per_half_cycle_pct(t, vst, C_STORE, CP, voc, win)
+    out["energy_pct"] = harvest.worst(pct)
+    # extractions = rises of ZEN, FAULTs = rises of FAULT, per beam period (the window)
+    zen = tab["v(xdut.zen)"]
+    out["extractions_p2"] = len(crossings(t, zen, vddl / 2, "rise", t1, t2))
+    out["faults_p2"] = len(crossings(t, tab["v(fault)"], vddl / 2, "rise", t1, t2))
+    out["extractions_p1"] = len(crossings(t, zen, vddl / 2, "rise", tbeam, t1))
+    # stress over the whole run after the reset
+    vp, vn = tab["v(vp)"], tab["v(vn)"]
+    lxa, lxb, vhi = tab["v(lxa)"], tab["v(lxb)"], tab["v(xdut.xana.vhi)"]
+    out["vp_peak_v"] = max(abs(a - b) for a, b in zip(vp, vn))
+    out["vpn_max_v"] = max(max(vp), max(vn))
+    out["lxb_max_v"] = max(lxb)
+    out["lxa_min_v"] = min(lxa)
+    out["lxa_over_vhi_v"] = max(a - h for a, h in zip(lxa, vhi))
+    # residual on Cp at each flyback start (ZC falling while ZEN is up)
+    res = []
+    zc = tab["v(xdut.zc)"]
+    for tz in crossings(t, zc, vddl / 2, "fall"):
+        if value_at(t, zen, tz) > vddl / 2:
+            res.append(abs(value_at(t, vp, tz) - value_at(t, vn, tz)))
+    out["vres_max_v"] = max(res) if res else float("nan")
+    out["extractions_total"] = len(crossings(t, zen, vddl / 2, "rise"))
+    # supply currents, averaged over the window (the probe's current is negative when the
+    # source delivers)
+    out["ichip_ua"] = -1e6 * _mean(t, tab["i(vchip)"], t1, t2)
+    out["iddl_ua"] = -1e6 * _mean(t, tab["i(vddls)"], t1, t2)
+    return out
+
+
+def zcd_figures(tab):
+    """Flyback end minus inductor-current zero for each extraction of the run."""
+    t = tab.t
+    vhi = tab["v(xdut.xana.vhi)"]
+    errs = timing.flyback_end_errors(t, tab["i(vli)"], tab["v(xdut.xana.gr)"], max(vhi))
+    out = {"error_ns": 1e9 * sum(errs) / len(errs), "extractions": len(errs)}
+    out["error_worst_ns"] = 1e9 * max(errs, key=abs)
+    return out
+
+
+def wakeup_figures(tab):
+    """ARMED after PD release; the first extraction after it."""
+    t = tab.t
+    vddl = tab["v(m_vddl)"][0]
+    t_rel = tab["v(m_tpd)"][0]
+    out = {"armed_us": 1e6 * timing.first_rise(t, tab["v(armed)"], vddl / 2, t_rel)}
+    zen = tab["v(xdut.zen)"]
+    out["extractions"] = len(crossings(t, zen, vddl / 2, "rise", t_rel, t[-1]))
+    out["faults"] = len(crossings(t, tab["v(fault)"], vddl / 2, "rise", t_rel, t[-1]))
+    return out
+
+
+def _mean(t, y, a, b):
+    from .waves import mean
+    return mean(t, y, a, b)
+
+
+def main(argv):
+    modes = {"harvest": harvest_figures, "zcd": zcd_figures, "wakeup": wakeup_figures}
+    if len(argv) < 2 or argv[1] not in modes:
+        print("usage: python3 -m measure.post harvest|zcd|wakeup [RUN_FOLDER]",
+              file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        tab = read_table(os.path.join(folder, "harvest.txt"))
+        figs = modes[argv[1]](tab)
+    except MeasureError as e:
+        print(f"measure error: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,175 @@
+"""Short tests of the project's measurements: known answers tight enough to catch a factor
+of 2 or a swapped edge or sign, worst-case picks in both orders, and inputs that must fail."""
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+from measure import harvest, timing, waves  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
+
+
+def ramp(n, t0, t1):
+    return [t0 + (t1 - t0) * i / (n - 1) for i in range(n)]
+
+
+def test_stored_energy_known_answer():
+    t = [0.0, 1e-3]
+    v = [2.5, 2.6]
+    e = harvest.stored_energy(t, v, 47e-6, 0.0, 1e-3)
+    assert e == pytest.approx(47e-6 / 2 * (2.6 ** 2 - 2.5 ** 2), rel=1e-9)
+    assert harvest.pstore(t, v, 47e-6, 0.0, 1e-3) == pytest.approx(e / 1e-3, rel=1e-9)
+
+
+def test_stored_energy_sign_follows_direction():
+    t = [0.0, 1e-3]
+    assert harvest.stored_energy(t, [2.6, 2.5], 47e-6, 0.0, 1e-3) < 0
+
+
+def test_p_far():
+    assert harvest.p_far(18e-9, 250, 1.0) == pytest.approx(4.5e-6, rel=1e-12)
+
+
+def test_half_cycle_windows_centred_on_current_zeros():
+    w = harvest.half_cycle_windows(1e-3, 250, 2, 2)
+    assert w[0] == pytest.approx((4e-3, 6e-3))
+    assert w[1] == pytest.approx((6e-3, 8e-3))
+
+
+def staircase(steps):
+    # a store voltage that jumps at the middle of each 2 ms window
+    t, v = [0.0], [2.5]
+    level = 2.5
+    for k, dv in enumerate(steps):
+        tm = (k + 0.5) * 2e-3
+        t += [tm, tm + 1e-6]
+        v += [level, level + dv]
+        level += dv
+    t.append(len(steps) * 2e-3)
+    v.append(level)
+    return t, v
+
+
+@pytest.mark.parametrize("steps", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_energy_per_half_cycle_and_worst_both_orders(steps):
+    t, v = staircase(steps)
+    w = [(0.0, 2e-3), (2e-3, 4e-3)]
+    pct = harvest.energy_per_half_cycle_pct(t, v, 47e-6, 18e-9, 0.6, w)
+    ideal = 2 * 18e-9 * 0.36
+    v1 = 2.5 + steps[0]
+    want = [47e-6 / 2 * (v1 ** 2 - 2.5 ** 2) / ideal * 100,
+            47e-6 / 2 * ((v1 + steps[1]) ** 2 - v1 ** 2) / ideal * 100]
+    assert pct == pytest.approx(want, rel=1e-6)
+    assert harvest.worst(pct) == pytest.approx(min(want), rel=1e-6)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        harvest.worst([])
+
+
+def flyback(t_zero, t_gate, gate_rises=True):
+    t = ramp(2001, 0.0, 20e-6)
+    il = [7e-3 * (1 - a / t_zero) if a < t_zero else -1e-5 for a in t]
+    if gate_rises:
+        g = [0.0 if a < t_gate else 3.0 for a in t]
+    else:
+        g = [3.0 if a < t_gate else 0.0 for a in t]
+    return t, il, g
+
+
+def test_flyback_late_and_early_signs():
+    t, il, g = flyback(10e-6, 10.1e-6)
+    e = timing.flyback_end_errors(t, il, g, 3.0)
+    assert e[0] == pytest.approx(100e-9, abs=15e-9)
+    t, il, g = flyback(10e-6, 9.8e-6)
+    e = timing.flyback_end_errors(t, il, g, 3.0)
+    assert e[0] == pytest.approx(-200e-9, abs=15e-9)
+
+
+def test_flyback_swapped_gate_edge_fails():
+    t, il, g = flyback(10e-6, 10.1e-6, gate_rises=False)
+    with pytest.raises(MeasureError):
+        timing.flyback_end_errors(t, il, g, 3.0)
+
+
+def test_flyback_with_no_current_zero_fails():
+    t = ramp(101, 0.0, 20e-6)
+    il = [1e-3] * len(t)
+    g = [0.0 if a < 10e-6 else 3.0 for a in t]
+    with pytest.raises(MeasureError):
+        timing.flyback_end_errors(t, il, g, 3.0)
+
+
+def test_peak_detector_known_delay_and_drop():
+    fp = 250.0
+    t = ramp(20001, 0.0, 2e-3)
+    vd = [2.0 * math.sin(2 * math.pi * fp * a) for a in t]
+    t_peak = 1e-3
+    t_fire = t_peak + 100e-6
+    pk = [1.2 if a >= t_fire else 0.0 for a in t]
+    (delay, drop), = timing.peak_detector(t, vd, pk, 1.2, 0.0)
+    assert delay == pytest.approx(100e-6, abs=0.5e-6)
+    assert drop == pytest.approx(2.0 * (1 - math.cos(2 * math.pi * fp * 100e-6)), rel=0.02)
+
+
+def test_settle_time_exponential():
+    tau = 50e-6
+    t = ramp(5001, 0.0, 1e-3)
+    y = [0.0 if a < 100e-6 else 20e-9 * (1 - math.exp(-(a - 100e-6) / tau)) for a in t]
+    s = timing.settle_time(t, y, 100e-6)
+    assert s == pytest.approx(tau * math.log(20), rel=0.02)
+
+
+def test_settle_never_fails():
+    t = ramp(101, 0.0, 1e-3)
+    y = [a for a in t]
+    y[-1] = 1.0
+    with pytest.raises(MeasureError):
+        timing.settle_time(t, y, 0.0, final=2.0)
+
+
+def test_first_rise_and_edge():
+    t = ramp(1001, 0.0, 1e-3)
+    y = [0.0 if a < 400e-6 else 1.2 for a in t]
+    assert timing.first_rise(t, y, 0.6, 10e-6) == pytest.approx(390e-6, abs=2e-6)
+    with pytest.raises(MeasureError):
+        timing.first_rise(t, [1.2 - a for a in y], 0.6, 10e-6)
+
+
+def write(tmp_path, text):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    return str(p)
+
+
+def test_read_table_good(tmp_path):
+    p = write(tmp_path, "time v(a) v(b)\n0 1 2\n1e-6 1.5 2.5\n")
+    tab = waves.read_table(p)
+    assert tab.t == [0.0, 1e-6]
+    assert tab["V(A)"] == [1.0, 1.5]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 1\n",
+    "0 1\n1 2\n2 3\n",
+    "time v(a)\n0 1\n1e-6 x\n",
+    "time v(a)\n0 1\n1e-6\n",
+    "time v(a)\n1e-6 1\n0 2\n",
+    "time v(a)\n0 nan\n1e-6 1\n",
+])
+def test_read_table_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        waves.read_table(write(tmp_path, text))
+
+
+def test_read_table_missing_file_and_vector(tmp_path):
+    with pytest.raises(MeasureError):
+        waves.read_table(str(tmp_path / "none.txt"))
+    tab = waves.read_table(write(tmp_path, "time v(a)\n0 1\n1e-6 2\n"))
+    with pytest.raises(MeasureError):
+        tab["v(b)"]
