@@ -70,3 +70,11 @@ logic-test: $(LOGIC_NET)
 # ---------------- clean ----------------
 clean:
 	rm -rf $(LOGIC)
+
+# ---------------- flow ----------------
+# The sequencer through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) into build/flow/, timed
+# at the slow and fast corners with a 5% derate; prints drc_violations, antenna_violations and
+# the four slacks (scripts/flow.sh). Four cores.
+.PHONY: flow
+flow: $(SEQ_SYN)
+	@NUM_CORES=4 bash scripts/flow.sh

@@ -1,15 +1,16 @@
 blk_pkd: peak detector on a rectified 250 Hz half cycle
 * core_bias and ref as in the core; four core_pkd instances on one bias line:
 *   1: VREC amplitude 1.0 V, 2: 2.0 V (trip_mv, delay_us), 3: 80 mV (must not fire: below ~100 mV),
-*   4: 1.0 V with PKRST held high (must not fire), 5: CMPEN low, PBG at VCHIP (ipkd_off_na).
+*   4: 1.0 V with PKRST held high (must not fire), 5: CMPEN low, PBG at VCHIP, PKRST high
+*   (parked: ipkd_off_na).
 * qual_mv: VT at which instance 1 qualifies.
 * VREC is the positive half of a 250 Hz sine (peak at 1 ms) through 10 kohm; PKRST (a level)
 * clamps until 50 us and again from 1.6 ms. Loads: stdcell input plus 20 fF on each PEAK.
 .include cells/core.spice
 .include cells/ref.spice
-* abstol 0.1 pA: the pkd runs on nA and its hold node on pA; the default 1 pA let
-* a mismatch sample stop with "timestep too small" at the PEAK edge
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* trtol=1 (default 7): with the looser truncation-error control some mismatch samples
+* stopped with "timestep too small" at the PEAK edge
+.option method=gear reltol=1e-4 trtol=1
 
 VDD vddsrc 0 {vdd}
 RVDD vddsrc vchip 10
@@ -52,10 +53,12 @@ XP1 vrec1 vddl vchip1 0 pbg pkrst cmpen peak1 core_pkd
 XP2 vrec2 vddl vchip 0 pbg pkrst cmpen peak2 core_pkd
 XP3 vrec3 vddl vchip 0 pbg pkrst cmpen peak3 core_pkd
 XP4 vrec4 vddl vchip 0 pbg pkrsth cmpen peak4 core_pkd
-* instance 5: CMPEN low (its own input), for the disabled current
+* instance 5: CMPEN low, PKRST high (parked, as the sequencer holds it), for the disabled current
 RCM5 cmpen5 0 1k
 VI5 vchip vchip5 0
-XP5 vrec1 vddl vchip5 0 pbg5 pkrst cmpen5 peak5 core_pkd
+RS5 s1 vrec5 10k
+CV5 vrec5 0 2p
+XP5 vrec5 vddl vchip5 0 pbg5 pkrsth cmpen5 peak5 core_pkd
 RPB5 vchip pbg5 1k
 XG5 g5 peak5 vddl 0 sg13g2_inv_1
 CW5 peak5 0 20f

@@ -44,19 +44,20 @@ Ibn IBN 0 {20n*(1-pdm)}
 * vmdiode: core sources 20 nA into IB from VCHIP
 Ibv VCHIP IBV {20n*(1-pdm)}
 
-* ---- control inputs: 10 ns edges through 1 kohm ----
+* ---- control inputs: 10 ns edges through 10 kohm (a small lsup output; 1 kohm edges into
+* gate-only nodes stopped ngspice at ff_hot) ----
 * nvc EN (VCHIP level): high after 1 us. vmdiode EN (VHI level): low in each extraction
 * (15-42 us after each peak: VMEN = 0 in EXT1 and EXT2). Both low in PD.
 Ven en_s 0 pulse(0 {vdd*(1-pdm)} 1u 10n 10n 1 2)
-Ren en_s ENN 1k
+Ren en_s ENN 10k
 Venv env_s 0 pulse({vhen*(1-pdm)} 0 15u 10n 10n 27u 2m)
-Renv env_s ENV 1k
-* NRST low 37-42 us after each peak (and at start)
-Vnr nr_s 0 pulse({vdd} 0 37u 10n 10n 5u 2m)
-Rnr nr_s NRST 1k
+Renv env_s ENV 10k
+* NRST low 37-42 us after each peak (and at start); held low in PD (parked outputs)
+Vnr nr_s 0 pulse({vdd*(1-pdm)} 0 37u 10n 10n 5u 2m)
+Rnr nr_s NRST 10k
 * PARK: high in PD only
 Vpk pk_s 0 {vdd*pdm}
-Rpk pk_s PARK 1k
+Rpk pk_s PARK 10k
 
 * ---- the cells ----
 Xnvc VP VN VREC VCHIP VDDL 0 IBN ENN NRST PARK POLP POLN nvc
@@ -90,8 +91,8 @@ Rgxn gxn_s GXN 1k
 Rxn VN DXN 220
 XFXN DXN GXN 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 ad=9.1p as=9.1p pd=51.82u ps=51.82u
 * PKRST stand-in, as the sequencer drives it: VREC clamped in each extraction (15-42 us),
-* and then until one POL is high (a NOR of POLP, POLN on VDDL drives a second clamp)
-Vgcl gcl_s 0 pulse(0 {vdd} 15u 10n 10n 27u 2m)
+* and then until one POL is high (a NOR of POLP, POLN on VDDL drives a second clamp); held in PD
+Vgcl gcl_s 0 pulse({vdd*pdm} {vdd} 15u 10n 10n 27u 2m)
 Rgcl gcl_s GCL 1k
 XFCL VREC GCL 0 0 sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XFN1 FN1 POLP VDDL VDDL sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -117,130 +118,145 @@ foreach vv 2.0 1.0 0.4
   alterparam pdm = 0
   reset
   tran 0.2u 12.1m 0 0.5u
-  let voc = $vv
-  let vst = v(vstore)[0]
-  let n = length(time)
-  let w = (time ge 4m) * (time le 12m)
-  * mean VCHIP current (uA)
-  let ich = -1
-  meas tran ich avg i(vchip) from=4m to=12m
-  if ich ne -1
-    let ichu = -ich*1e6
-    echo "$tag[1]_ichip_ua = $&ichu"
-  end
-  * charge into the store per half cycle
-  let qs = -1e9
-  meas tran qs integ i(vst) from=4m to=12m
-  if qs > -1e9
-    let qh = qs/4
-    let qhn = qh*1e9
-    echo "$tag[1]_charge_nc = $&qhn"
-    if voc*2 > vst
-      let qpct = 100*qh/(18n*(2*voc - vst))
-      echo "$tag[1]_charge_pct = $&qpct"
+  let tend = vecmax(time)
+  if tend lt 12.09m
+    echo "run at voc = $vv stopped early: nothing measured"
+  else
+    let voc = $vv
+    let vst = v(vstore)[0]
+    let n = length(time)
+    let w = (time ge 4m) * (time le 12m)
+    * mean VCHIP current (uA)
+    let ich = -1
+    meas tran ich avg i(vchip) from=4m to=12m
+    if ich ne -1
+      let ichu = -ich*1e6
+      echo "$tag[1]_ichip_ua = $&ichu"
     end
-  end
-  * most negative beam terminal (mV)
-  let vlo = (v(vp) + v(vn) - abs(v(vp) - v(vn)))/2
-  let vneg = 1e3*vecmin(vlo*w + 10*(1 - w))
-  echo "$tag[1]_vneg_mv = $&vneg"
-  * peak |VP - VN| against 2 Voc
-  let vpk = vecmax(abs(v(vp) - v(vn))*w)
-  let pkpct = 100*vpk/(2*voc)
-  echo "$tag[1]_peak_pct = $&pkpct"
-  * VMON high: conduction windows; worst NVC drop and pass drop while conducting
-  let on = (v(vmon) gt 0.6)*w
-  let vmonmax = vecmax(v(vmon)*w)
-  echo "$tag[1]_vmon_max_v = $&vmonmax"
-  let non = vecmax(on)
-  if non > 0.5
-    let vhi = (v(vp) + v(vn) + abs(v(vp) - v(vn)))/2
-    let dnvc = 1e3*vecmax((vhi - v(vrec))*on - 1*(1 - on))
-    let dpass = 1e3*vecmax((v(vrec) - v(vstore))*on - 1*(1 - on))
-    echo "$tag[1]_nvc_drop_mv = $&dnvc"
-    echo "$tag[1]_pass_drop_mv = $&dpass"
-    * VMON fall after each beam current zero (6, 8, 10, 12 ms), and thresholds seen
-    let dvs = v(vrec) - v(vstore)
-    let dmax = -1e9
-    let dmin = 1e9
-    let offmax = -1e9
-    let offmin = 1e9
-    let onmax = -1e9
-    foreach tz 6 8 10 12
-      let tk = $tz*1e-3
-      let ta = tk - 1.5m
-      let tb = tk + 0.016m
-      let tf = -1
-      meas tran tf when v(vmon)=0.6 fall=1 from=$&ta to=$&tb
-      if tf > 0
-        let dd = (tf - tk)*1e6
-        let dmax = (dd gt dmax)*dd + (dd le dmax)*dmax
-        let dmin = (dd lt dmin)*dd + (dd ge dmin)*dmin
-        let voff = -1e9
-        meas tran voff find dvs at=$&tf
-        if voff > -1e9
-          let voff = voff*1e3
-          let offmax = (voff gt offmax)*voff + (voff le offmax)*offmax
-          let offmin = (voff lt offmin)*voff + (voff ge offmin)*offmin
-        end
-      end
-      * VREC - VSTORE when VMON rises (the turn-on threshold seen, with the comparator's delay)
-      let ta = tk - 2m
-      let tr = -1
-      meas tran tr when v(vmon)=0.6 rise=1 from=$&ta to=$&tk
-      if tr > 0
-        let von = -1e9
-        meas tran von find dvs at=$&tr
-        if von > -1e9
-          let von = von*1e3
-          let onmax = (von gt onmax)*von + (von le onmax)*onmax
-        end
+    * charge into the store per half cycle
+    let qs = -1e9
+    meas tran qs integ i(vst) from=4m to=12m
+    if qs > -1e9
+      let qh = qs/4
+      let qhn = qh*1e9
+      echo "$tag[1]_charge_nc = $&qhn"
+      if voc*2 > vst
+        let qpct = 100*qh/(18n*(2*voc - vst))
+        echo "$tag[1]_charge_pct = $&qpct"
       end
     end
-    if dmax > -1e9
-      echo "$tag[1]_vmon_delay_max_us = $&dmax"
-      echo "$tag[1]_vmon_delay_min_us = $&dmin"
+    * most negative beam terminal (mV)
+    let vlo = (v(vp) + v(vn) - abs(v(vp) - v(vn)))/2
+    let vneg = 1e3*vecmin(vlo*w + 10*(1 - w))
+    echo "$tag[1]_vneg_mv = $&vneg"
+    * peak |VP - VN| against 2 Voc
+    let vpk = vecmax(abs(v(vp) - v(vn))*w)
+    let pkpct = 100*vpk/(2*voc)
+    echo "$tag[1]_peak_pct = $&pkpct"
+    * VMON high: conduction windows; worst NVC drop and pass drop while conducting, outside
+    * the extraction windows (14-45 us after each peak)
+    let ph = time - 2m*floor(time/2m)
+    let ext = (ph ge 14u) * (ph lt 45u)
+    let on = (v(vmon) gt 0.6)*w*(1 - ext)
+    let vmonmax = vecmax(v(vmon)*w)
+    echo "$tag[1]_vmon_max_v = $&vmonmax"
+    let non = vecmax(on)
+    if non > 0.5
+      let vhi = (v(vp) + v(vn) + abs(v(vp) - v(vn)))/2
+      let dnvc = 1e3*vecmax((vhi - v(vrec))*on - 1*(1 - on))
+      let dpass = 1e3*vecmax((v(vrec) - v(vstore))*on - 1*(1 - on))
+      echo "$tag[1]_nvc_drop_mv = $&dnvc"
+      echo "$tag[1]_pass_drop_mv = $&dpass"
+      * VMON fall after each beam current zero (6, 8, 10, 12 ms), and thresholds seen
+      let dvs = v(vrec) - v(vstore)
+      let dmax = -1e9
+      let dmin = 1e9
+      let offmax = -1e9
+      let offmin = 1e9
+      let onmax = -1e9
+      foreach tz 6 8 10 12
+        let tk = $tz*1e-3
+        let ta = tk - 1.5m
+        let tb = tk + 0.016m
+        let tf = -1
+        meas tran tf when v(vmon)=0.6 fall=1 from=$&ta to=$&tb
+        if tf > 0
+          let dd = (tf - tk)*1e6
+          let dmax = (dd gt dmax)*dd + (dd le dmax)*dmax
+          let dmin = (dd lt dmin)*dd + (dd ge dmin)*dmin
+          let voff = -1e9
+          meas tran voff find dvs at=$&tf
+          if voff > -1e9
+            let voff = voff*1e3
+            let offmax = (voff gt offmax)*voff + (voff le offmax)*offmax
+            let offmin = (voff lt offmin)*voff + (voff ge offmin)*offmin
+          end
+        end
+        * VREC - VSTORE when VMON rises (the turn-on threshold seen, with the comparator's delay)
+        let ta = tk - 2m
+        let tr = -1
+        meas tran tr when v(vmon)=0.6 rise=1 from=$&ta to=$&tk
+        if tr > 0
+          let von = -1e9
+          meas tran von find dvs at=$&tr
+          if von > -1e9
+            let von = von*1e3
+            let onmax = (von gt onmax)*von + (von le onmax)*onmax
+          end
+        end
+      end
+      if dmax > -1e9
+        echo "$tag[1]_vmon_delay_max_us = $&dmax"
+        echo "$tag[1]_vmon_delay_min_us = $&dmin"
+      end
+      if offmax > -1e9
+        echo "$tag[1]_off_drop_max_mv = $&offmax"
+        echo "$tag[1]_off_drop_min_mv = $&offmin"
+      end
+      if onmax > -1e9
+        echo "$tag[1]_on_drop_max_mv = $&onmax"
+      end
+      * VMON rises per half cycle (one expected)
+      let zm = v(vmon) gt 0.6
+      let em = (zm[1,n-1] - zm[0,n-2]) gt 0.5
+      let tt = time[1,n-1]
+      let wm = (tt ge 4m) * (tt le 12m)
+      let nvm = mean(em*wm)*length(em)/4
+      echo "$tag[1]_vmon_rises_per_half = $&nvm"
     end
-    if offmax > -1e9
-      echo "$tag[1]_off_drop_max_mv = $&offmax"
-      echo "$tag[1]_off_drop_min_mv = $&offmin"
-    end
-    if onmax > -1e9
-      echo "$tag[1]_on_drop_max_mv = $&onmax"
-    end
-    * VMON rises per half cycle (one expected)
-    let zm = v(vmon) gt 0.6
-    let em = (zm[1,n-1] - zm[0,n-2]) gt 0.5
+    * latch sets (POLP or POLN rising) in each half cycle [tk + 16 us, tk + 2 ms + 16 us)
+    let zp = v(polp) gt 0.6
+    let zn = v(poln) gt 0.6
+    let ep = ((zp[1,n-1] - zp[0,n-2]) gt 0.5) + ((zn[1,n-1] - zn[0,n-2]) gt 0.5)
     let tt = time[1,n-1]
-    let wm = (tt ge 4m) * (tt le 12m)
-    let nvm = mean(em*wm)*length(em)/4
-    echo "$tag[1]_vmon_rises_per_half = $&nvm"
+    let lmin = 1e9
+    let lmax = -1
+    foreach tz 4 6 8 10
+      let ta = $tz*1e-3 + 16u
+      let tb = ta + 2m
+      let wh = (tt ge ta) * (tt lt tb)
+      let c = mean(ep*wh)*length(ep)
+      let lmin = (c lt lmin)*c + (c ge lmin)*lmin
+      let lmax = (c gt lmax)*c + (c le lmax)*lmax
+    end
+    echo "$tag[1]_latch_sets_min = $&lmin"
+    echo "$tag[1]_latch_sets_max = $&lmax"
   end
-  * latch sets (POLP or POLN rising) in each half cycle [tk + 16 us, tk + 2 ms + 16 us)
-  let zp = v(polp) gt 0.6
-  let zn = v(poln) gt 0.6
-  let ep = ((zp[1,n-1] - zp[0,n-2]) gt 0.5) + ((zn[1,n-1] - zn[0,n-2]) gt 0.5)
-  let tt = time[1,n-1]
-  let lmin = 1e9
-  let lmax = -1
-  foreach tz 4 6 8 10
-    let ta = $tz*1e-3 + 16u
-    let tb = ta + 2m
-    let wh = (tt ge ta) * (tt lt tb)
-    let c = mean(ep*wh)*length(ep)
-    let lmin = (c lt lmin)*c + (c ge lmin)*lmin
-    let lmax = (c gt lmax)*c + (c le lmax)*lmax
-  end
-  echo "$tag[1]_latch_sets_min = $&lmin"
-  echo "$tag[1]_latch_sets_max = $&lmax"
 end
 
 * ---- PD-like: EN low, PARK high, settled ----
 alterparam voc = 2.0
 alterparam pdm = 1
 reset
+* leakage-only nodes: the tight abstol of the runs above makes Newton crawl here
+option abstol=1e-12 chgtol=1e-14
 tran 1u 2m 0 5u
+let tend = vecmax(time)
 let ipd = -1
+if tend lt 1.99m
+  echo "PD run stopped early: nothing measured"
+  let ipd = -2
+end
 meas tran ipd avg i(vchip) from=1.5m to=2m
 if ipd ne -1
   let ipdn = -ipd*1e9
@@ -248,7 +264,7 @@ if ipd ne -1
 end
 let ist = -1
 meas tran ist avg i(vst) from=1.5m to=2m
-if ist ne -1
+if ist ne -1 and tend ge 1.99m
   let istn = ist*1e9
   echo "pd_istore_na = $&istn"
 end

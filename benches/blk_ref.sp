@@ -1,10 +1,6 @@
 blk_ref: reference wake-up, dead start, power-down current, BIASOK and loop gain
 * Instance A: ref + core, PDH released at 10 us (CMPEN high): ref_settle_us, iref_na, ipd_na, biasok_us.
-* Instance B: ref + core on a dead VCHIP ramping 0 -> vdd from 10 to 110 us, PDH low:
-*   deadstart_settle_us from VCHIP at 90% (100 us).
-* Instances C, D: the reference loop broken at the gate of M2. C is a closed replica that
-*   gives the operating point; D's M2 gate is driven from C's NG through a bench source that
-*   steps by 4 mV at 300 us; loop_gain = returned step at D's NG / injected step.
+* (the dead start and the loop gain are the benches deadstart and refloop)
 .include cells/core.spice
 .include cells/ref.spice
 .option method=gear reltol=1e-4
@@ -46,24 +42,6 @@ CWA2 peaka 0 20f
 CWA3 zca 0 20f
 CWA4 irefca 0 20f
 
-* --- instance B: dead start ---
-XRB vchipb 0 pdhb irefb ref
-VIB irefcb irefb 0
-XCB vrecb lxb vddl vchipb 0 irefcb vchipb 0 cmpenb peakb zcb biasokb ibnb ibvb core
-CVRB vrecb 0 5p
-RLXB lxb 0 20
-XLNB ibnb ibnb vchipb vchipb sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLVB ibvb ibvb 0 0 sg13_hv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XGB1 gb1 biasokb vddl 0 sg13g2_inv_1
-CWB1 biasokb 0 20f
-CWB4 irefcb 0 20f
-
-* --- instances C, D: loop broken at a gate ---
-XRC vchip 0 pdh irefc ngc ngc ref_loop
-XLC irefc irefc vchip vchip sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRD vchip 0 pdh irefd ngd ngb ref_loop
-XLD irefd irefd vchip vchip sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-VSTEP ngb ngc PWL(0 0 300u 0 300.01u 4m)
 
 .save i(vira) i(via) i(vib) v(biasoka) v(biasokb) v(ngc) v(ngd) v(ngb) v(vchipb)
 
@@ -116,43 +94,6 @@ meas tran tbo when v(biasoka)=0.6 rise=1
 if tbo > 10u
   let biasok_us = (tbo - 10u)*1e6
   echo "biasok_us = $&biasok_us"
-end
-* B: dead start, from VCHIP at 90% (100 us)
-let ifb = -1
-meas tran ifb avg i(vib) from=360u to=400u
-if ifb > 0
-  let hib = ifb*1.05
-  let lob = ifb*0.95
-  let tupb = -1
-  let tlob = -1
-  meas tran tupb when i(vib)=$&hib cross=last
-  meas tran tlob when i(vib)=$&lob cross=last
-  let tsb = 100u
-  if tupb > tsb
-    let tsb = tupb
-  end
-  if tlob > tsb
-    let tsb = tlob
-  end
-  let deadstart_settle_us = (tsb - 100u)*1e6
-  echo "deadstart_settle_us = $&deadstart_settle_us"
-end
-* C, D: loop gain
-let vb0 = -1
-let vb1 = -1
-let vd0 = -1
-let vd1 = -1
-meas tran vb0 avg v(ngb) from=290u to=299u
-meas tran vb1 avg v(ngb) from=390u to=399u
-meas tran vd0 avg v(ngd) from=290u to=299u
-meas tran vd1 avg v(ngd) from=390u to=399u
-if vb0 > 0
-  if vd0 > 0
-    let loop_gain = (vd1 - vd0)/(vb1 - vb0)
-    echo "loop_gain = $&loop_gain"
-    let ng_op_mv = vb0*1e3
-    echo "ng_op_mv = $&ng_op_mv"
-  end
 end
 .endc
 .end

@@ -7,7 +7,7 @@ blk_zcd: zero-crossing detector through two extractions
 *   extraction A: 16.4 mV/us (VSTORE 1.8 V), LXA zero in EXT1 at 29.8848 us, in EXT2 at 37.1213 us
 *   extraction B: 27.3 mV/us (VSTORE 3.0 V), zeros at 79.8848 us and 84.3358 us
 * ZEN (10 ns edges through 1 kohm) high 10-38 us and 60-85.3 us. ZC loaded with a stdcell input
-* and 20 fF. Prints zc_fall_ns (EXT1, ZC falling minus LXA zero), zc_rise18_ns and
+* and 20 fF. Prints zc_fall_ns and zc_fall2_ns (EXT1 of A and B, ZC falling minus LXA zero), zc_rise18_ns and
 * zc_rise30_ns (EXT2, ZC rising minus LXA zero; about -150 ns by design), izcd_ua (ZEN high),
 * izcd_off_na (ZEN low, settled), zc_zenlow (1 if ZC went high while ZEN was low),
 * zc_ready_ns (ZEN rising to ZC high, LXA at the peak).
@@ -71,8 +71,8 @@ if tfa > 0
   echo "zc_fall_ns = $&zc_fall_ns"
 end
 if tfb > 0
-  let zc_fall30_ns = (tfb - tz1b)*1e9
-  echo "zc_fall30_ns = $&zc_fall30_ns"
+  let zc_fall2_ns = (tfb - tz1b)*1e9
+  echo "zc_fall2_ns = $&zc_fall2_ns"
 end
 if tra > 0
   let zc_rise18_ns = (tra - tz2a)*1e9

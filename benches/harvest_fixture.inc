@@ -17,23 +17,29 @@ RLX LXM LXI {rlx}
 VLI LXI LXB 0
 CBA LXA 0 1p
 CBB LXB 0 1p
-* store (ideal capacitor: the bench's energy meter), precharged by its initial condition;
-* the run starts from uic: every other node at 0 V, the supplies ramping up through their RC
-CST VST_C 0 {cstore} ic={vstore}
+* store: an ideal capacitor (the bench's energy meter) with 0.1 ohm of series resistance,
+* precharged to vstore during the first 5 us by a bench current pulse (charge cstore*vstore;
+* the operating point is taken at t = 0 with every source at 0 V, where it converges, and .ic
+* is not relied on); the supplies ramp up over the first 10 us
+.param ipre={cstore*vstore/5u}
+CST VST_C 0 {cstore}
+IPRE 0 VST_C PWL(0 0 10n {ipre} 5u {ipre} 5.01u 0)
+RESR VST_C VST_R 0.1
 * zero-volt probe of the current from the store into the macro's VSTORE pin
-VSTP VST_C VSTORE 0
-* supplies: VCHIP 10 ohm and 100 nF, VDDL 10 ohm and 100 nF (the board's decoupling)
-VCHIP vchip_src 0 {vdd}
+VSTP VST_R VSTORE 0
+* supplies: VCHIP 10 ohm and 100 nF, VDDL 10 ohm and 100 nF (the board's decoupling),
+* both ramping from 0 V over the first 10 us
+VCHIP vchip_src 0 PWL(0 0 10u {vdd})
 RCHIP vchip_src VCHIP 10
 CCHIP VCHIP 0 100n
-VDDLS vddl_src 0 {vddl}
+VDDLS vddl_src 0 PWL(0 0 10u {vddl})
 RDDL vddl_src VDDL 10
 CDDL VDDL 0 100n
 * 32.768 kHz clock, 20 ns edges, 1 kohm
 VCLK clk_src 0 PULSE(0 {vddl} 7.6u 20n 20n 15.24u 30.518u)
 RCLK clk_src CLK 1k
-* asynchronous reset released at 2 us; PD steps at tpd (see pdinit)
-VRST rst_src 0 PWL(0 0 2u 0 2.02u {vddl})
+* asynchronous reset released at 20 us, once the supplies are up; PD steps at tpd (see pdinit)
+VRST rst_src 0 PWL(0 0 20u 0 20.02u {vddl})
 RRST rst_src RSTN 1k
 VPD pd_src 0 PWL(0 {pdinit*vddl} {tpd} {pdinit*vddl} {tpd+20n} {(1-pdinit)*vddl})
 RPD pd_src PD 1k
@@ -44,9 +50,8 @@ VMVDD m_vdd 0 {vdd}
 VMVDL m_vddl 0 {vddl}
 VMTB m_tbeam 0 {tbeam}
 VMTPD m_tpd 0 {tpd}
-* the macro
-XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
+* the macro's flags load: a stdcell input and 20 fF of wire each (the deck places XDUT)
 CLARM ARMED 0 20f
 CLVM VM 0 20f
 CLFLT FAULT 0 20f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16

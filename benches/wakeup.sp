@@ -15,7 +15,8 @@ wakeup: PD release into the first extraction, Voc = 1.0 V, VSTORE = 2.5 V
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
-.tran 1u 2.75m 0 5u uic
+XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
+.tran 1u 2.75m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
 run

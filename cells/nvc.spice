@@ -5,6 +5,10 @@
 * dips below VSS (trip designed at about -55 mV: x4 current ratio in weak inversion,
 * n*Vt = 41 mV), held by a reset-dominant latch on VCHIP until NRST goes low. PARK forces
 * both switches on. EN low: bias mirrors and comparator outputs forced off, zero bias current.
+* The low terminal reaches the trip only while VREC is held near VSS (PKRST until a POL is set):
+* the high terminal then conducts through its PMOS and the beam current pulls the low one down.
+* Left floating, the terminals split Cp's voltage by their parasitic capacitances, whose nA of
+* common-mode current the comparator's 40 nA load can supply: the low terminal stalls at -40 mV.
 * POLP/POLN: VDDL-level, high = that terminal's switch is on (the terminal is the low one).
 *
 * Ports: VP VN VREC VCHIP VDDL VSS IB EN NRST PARK POLP POLN

@@ -8,6 +8,9 @@
 * OUT -> inverter on VSTORE -> latch-type shifter to VHI -> NAND(EN) -> pass gate.
 * EN (VHI level) low: gate at VHI, bias mirror and OUT to VSS, zero comparator current.
 * VMON: VDDL level, high while the pass PMOS is driven on.
+* First cut: near the beam-current zero the input ramps only R_pass x dI/dt ~ 0.05 mV/us, so at
+* 10 nA the output slews for tens of us after the threshold: the decision lands near the zero
+* at typical only (early at ff, late at ss); a faster (higher-current while on) stage is next.
 *
 * Ports: VREC VSTORE VHI VDDL VSS IB EN VMON
 * Junction areas follow the kit's finger formula (z1 = 0.34 um, z2 = 0.38 um).

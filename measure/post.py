@@ -90,15 +90,35 @@ def wakeup_figures(tab):
     return out
 
 
+def pd_figures(tab):
+    """Settled power-down currents over the last 0.4 ms of the run, and the extraction that PD
+    entry forced."""
+    t = tab.t
+    vddl = tab["v(m_vddl)"][0]
+    t_pd = tab["v(m_tpd)"][0]
+    a, b = t[-1] - 0.4e-3, t[-1]
+    if a < t_pd + 0.2e-3:
+        raise MeasureError("the run ends too soon after PD to be settled")
+    zen = tab["v(xdut.zen)"]
+    return {
+        "ichip_na": -1e9 * _mean(t, tab["i(vchip)"], a, b),
+        "ilogic_na": -1e9 * _mean(t, tab["i(vddls)"], a, b),
+        "istore_na": 1e9 * _mean(t, tab["i(vstp)"], a, b),
+        "extractions_after_pd": len(crossings(t, zen, vddl / 2, "rise", t_pd, b)),
+        "armed_end": 1 if value_at(t, tab["v(armed)"], b) > vddl / 2 else 0,
+    }
+
+
 def _mean(t, y, a, b):
     from .waves import mean
     return mean(t, y, a, b)
 
 
 def main(argv):
-    modes = {"harvest": harvest_figures, "zcd": zcd_figures, "wakeup": wakeup_figures}
+    modes = {"harvest": harvest_figures, "zcd": zcd_figures, "wakeup": wakeup_figures,
+             "pd": pd_figures}
     if len(argv) < 2 or argv[1] not in modes:
-        print("usage: python3 -m measure.post harvest|zcd|wakeup [RUN_FOLDER]",
+        print("usage: python3 -m measure.post harvest|zcd|wakeup|pd [RUN_FOLDER]",
               file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
