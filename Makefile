@@ -1,5 +1,10 @@
 # vmsece: builds from source into build/. Run from the project root.
 #
+#   make sim          the main job: the whole circuit at typical (bench vmsece, corner tt)
+#   make test         everything CI runs: build, unit tests, logic tests, then `signoff run`
+#                     whole on each configuration in signoff/
+#   make unit         the measurements' unit tests (pytest)
+#   make plots        redraws docs/img/*.png from the last `make sim` run
 #   make logic        the sequencer: synthesis, Liberty cell models, Verilator .so, stdcell netlist
 #   make logic-test   Icarus self-check and reset test on the RTL and on the netlist;
 #                     prints "failures = N" and "x_outputs = N" (sums of the four runs)
@@ -69,7 +74,26 @@ logic-test: $(LOGIC_NET)
 
 # ---------------- clean ----------------
 clean:
-	rm -rf $(LOGIC)
+	rm -rf $(LOGIC) build/flow build/signoff
+
+# ---------------- the main job, the tests, the plots ----------------
+CONFIGS := $(filter-out %.limits.toml,$(shell git ls-files 'signoff/*.toml' 2>/dev/null || ls signoff/*.toml))
+SIM_RUN := build/signoff/vmsece.sim.vmsece/spec/vmsece/tt
+
+.PHONY: sim test unit plots
+sim: logic
+	signoff sim signoff/vmsece.toml vmsece --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+test: logic unit
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+plots:
+	python3 scripts/plots.py $(SIM_RUN) docs/img/vmsece_tt.png \
+	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (bench vmsece)"
 
 # ---------------- flow ----------------
 # The sequencer through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) into build/flow/, timed

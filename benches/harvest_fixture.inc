@@ -54,4 +54,4 @@ VMTPD m_tpd 0 {tpd}
 CLARM ARMED 0 20f
 CLVM VM 0 20f
 CLFLT FAULT 0 20f
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
+.option method=gear reltol=2e-4 abstol=1e-15 chgtol=1e-16

@@ -1,9 +1,13 @@
-zcd: the real extraction sequence at Voc = 1.0 V, VSTORE = {vstore}: flyback end against the inductor-current zero
-* Wake-up, then the first SECE half cycle from a current zero at 0.5 ms: PEAK -> EXT1 -> EXT2
-* with ZEN rising at PEAK, on the core, SW3, SWR, the logic, shifters and drivers.
+zcd: the real extraction sequence, VSTORE = {vstore}: flyback end against the inductor-current zero
+* After the wake-up, a bench current charges Cp to 1.5 V in 50 us (below either VSTORE, so the
+* macro stays in SECE), then reverses as a beam's current does through its zero (a ramp of
+* -0.044 A/s, the slope of 2 pi fP Cp Voc at Voc = 1 V): VREC turns down, PEAK fires and the
+* sequence runs PEAK -> EXT1 -> EXT2 with ZEN rising at PEAK, on the core, SW3, SWR, the logic,
+* shifters and drivers. The sine beam of the fixture is off (voc = 0).
 * Figure: error_ns = flyback end (SWR gate rising through mid-swing) minus the zero of the
-* inductor current, for the extraction at ~2.5 ms.
-.param voc=1.0 vstore=1.8 tbeam=0.5m tpd=1 pdinit=0
+* inductor current.
+.param voc=0 vstore=1.8 tbeam=0 tpd=1 pdinit=0
+.param vpre=1.5 tpre=0.45m
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
@@ -16,12 +20,13 @@ zcd: the real extraction sequence at Voc = 1.0 V, VSTORE = {vstore}: flyback end
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
-.tran 1u 2.65m 0 5u
+IPRE_CP VN VP PWL(0 0 {tpre} 0 {tpre+1u} {cp*vpre/50u} {tpre+50u} {cp*vpre/50u} {tpre+51u} 0 {tpre+351u} -13.2u)
+.tran 1u 0.8m 0 5u
 .control
-save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd)
+wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 .endc
 .end

@@ -2,8 +2,8 @@
 * ngspice through d_cosim. Build first: make logic (writes build/logic/seq.so).
 *
 * Ports: supplies, then the seq row of docs/interfaces.md in its order. All logic is VDDL-level.
-* Every input enters through a kit stdcell buffer in transistors (the gate load that the
-* comparators' down-shift inverters see), then an adc_bridge at VDDL/2; every output leaves the
+* Every input carries a stdcell input's load (a kit buffer in transistors; CLK, a capacitor)
+* and enters through an adc_bridge at VDDL/2; every output leaves the
 * d_cosim through a dac_bridge that drives a kit stdcell buffer in transistors on VDDL, whose
 * output is the port. Bridges and d_cosim carry explicit delays (XSPICE defaults to 1 ns).
 *
@@ -17,10 +17,15 @@
 .subckt seq_cosim VDDL VSS RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK REFEN CMPEN VMEN ZEN PKRST
 + NRST PARK SW1P SW1N SW2 SW3 SWR ARMED VM FAULT
 
-* ---- inputs: buf_1, the smallest kit buffer: one stdcell input load, as the synthesised logic has
+* ---- inputs: the flags, PD and RSTN enter through a kit buf_1 in transistors (one stdcell
+*      input load, as the synthesised logic's first gate); the flags come from VDDL-powered
+*      down-shift inverters in the analog cells. CLK carries the same load as a 3 fF capacitor
+*      (1.4 um x 0.13 um of lv gate and its overlap) straight into its bridge: a transistor
+*      buffer loaded by nothing but a bridge makes ~10 ps edges that cost ~150 time points at
+*      each of CLK's 65 edges per ms, more than the rest of the macro together.
 xi_rstn   b_rstn   RSTN   VDDL VSS sg13g2_buf_1   $ RSTN fans out to 9 flops in the netlist: buf_1 stands for the first gate
 xi_pd     b_pd     PD     VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_clk    b_clk    CLK    VDDL VSS sg13g2_buf_1   $ one stdcell input load
+CI_CLK    CLK      VSS    3f
 xi_peak   b_peak   PEAK   VDDL VSS sg13g2_buf_1   $ one stdcell input load
 xi_vmon   b_vmon   VMON   VDDL VSS sg13g2_buf_1   $ one stdcell input load
 xi_zc     b_zc     ZC     VDDL VSS sg13g2_buf_1   $ one stdcell input load
@@ -29,7 +34,7 @@ xi_poln   b_poln   POLN   VDDL VSS sg13g2_buf_1   $ one stdcell input load
 xi_biasok b_biasok BIASOK VDDL VSS sg13g2_buf_1   $ one stdcell input load
 
 * threshold band 0.45-0.55 VDDL: the stdcell switching point; 2 ns: a buf_1 plus a flop input
-abin [b_rstn b_pd b_clk b_peak b_vmon b_zc b_polp b_poln b_biasok]
+abin [b_rstn b_pd CLK b_peak b_vmon b_zc b_polp b_poln b_biasok]
 + [d_rstn d_pd d_clk d_peak d_vmon d_zc d_polp d_poln d_biasok] seq_cosim_adc
 .model seq_cosim_adc adc_bridge in_low={0.45*vddl} in_high={0.55*vddl} rise_delay=2n fall_delay=2n
 
@@ -39,12 +44,12 @@ adut [d_rstn d_pd d_clk d_peak d_vmon d_zc d_polp d_poln d_biasok]
 + seq_cosim_vl
 .model seq_cosim_vl d_cosim simulation="$ROOT/build/logic/seq.so" delay=1n queue_size=64
 
-* edges of 100 ps: a stdcell output edge into one buf_1 input
+* edges of 500 ps: the last gate of the logic into one buf_1 input (the buffer restores the edge)
 about [d_refen d_cmpen d_vmen d_zen d_pkrst d_nrst d_park d_sw1p d_sw1n d_sw2 d_sw3 d_swr d_armed d_vm d_fault]
 + [a_refen a_cmpen a_vmen a_zen a_pkrst a_nrst a_park a_sw1p a_sw1n a_sw2 a_sw3 a_swr a_armed a_vm a_fault]
 + seq_cosim_dac
 .model seq_cosim_dac dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} input_load=1e-15
-+ t_rise=100p t_fall=100p
++ t_rise=500p t_fall=500p
 
 * ---- outputs: buf_1 each; the next stage is an lsup input (two small gates), within a buf_1's drive
 xo_refen  REFEN  a_refen  VDDL VSS sg13g2_buf_1   $ drives the lsup of ref's PDH

@@ -14,6 +14,18 @@ XANA VP VN LXA LXB VSTORE VCHIP VDDL VSS PEAK VMON ZC POLP POLN BIASOK
 XSEQ VDDL VSS RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK
 + REFEN CMPEN VMEN ZEN PKRST NRST PARK SW1P SW1N SW2 SW3 SWR ARMED VM FAULT seq_cosim
 * estimated wire loads of the logic interface: 10 fF each (about 50 um of Metal2)
+CWO1 REFEN VSS 10f
+CWO2 CMPEN VSS 10f
+CWO3 VMEN VSS 10f
+CWO4 ZEN VSS 10f
+CWO5 PKRST VSS 10f
+CWO6 NRST VSS 10f
+CWO7 PARK VSS 10f
+CWO8 SW1P VSS 10f
+CWO9 SW1N VSS 10f
+CWO10 SW2 VSS 10f
+CWO11 SW3 VSS 10f
+CWO12 SWR VSS 10f
 CWPK PEAK VSS 10f
 CWZC ZC VSS 10f
 CWVMN VMON VSS 10f
@@ -40,7 +52,7 @@ XLCMP CMPEN VDDL VCHIP VSS CMPENH CMPENB lsup
 XLVM VMEN VDDL VHI VSS VMENH VMENB lsup
 XLZEN ZEN VDDL VCHIP VSS ZENH ZENB lsup
 XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB lsup
-XLNR NRST VDDL VCHIP VSS NRSTH NRSTB lsup
+XLNR NRST VDDL VCHIP VSS NRSTS NRSTB lsup
 XLPA PARK VDDL VCHIP VSS PARKH PARKB lsup
 XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
 XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
@@ -56,6 +68,10 @@ XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
 XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
 XD2 S2H VCHIP VSS G2 drvn ln1=20u
 XD3 S3H VCHIP VSS G3 drvn
+*  NRST's fall (the NVC latches' reset) is delayed ~40 ns, so that the low terminal's NVC switch
+*  lets go only after SW1 is off at EXT2's start: released earlier, it left the inductor current
+*  to pull that terminal ~65 mV below VSS, and its latch set again when NRST rose (wrong POL).
+XDNR NRSTS VCHIP VSS NRSTH drvn lp1=40u
 XDR SRH VHI VSS GR drvp ln1=20u
 * ---- power switches
 XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr

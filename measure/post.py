@@ -72,7 +72,16 @@ def zcd_figures(tab):
     """Flyback end minus inductor-current zero for each extraction of the run."""
     t = tab.t
     vhi = tab["v(xdut.xana.vhi)"]
-    errs = timing.flyback_end_errors(t, tab["i(vli)"], tab["v(xdut.xana.gr)"], max(vhi))
+    vddl = tab["v(m_vddl)"][0]
+    zen = tab["v(xdut.zen)"]
+    # each extraction: ZEN high, with 2 us after its fall for the gate's own delay
+    ups = crossings(t, zen, vddl / 2, "rise")
+    downs = crossings(t, zen, vddl / 2, "fall")
+    windows = [(a, min([b for b in downs if b > a], default=t[-1]) + 2e-6) for a in ups]
+    if not windows:
+        raise MeasureError("no extraction (ZEN never rose)")
+    errs = timing.flyback_end_errors(t, tab["i(vli)"], tab["v(xdut.xana.gr)"], max(vhi),
+                                     windows)
     out = {"error_ns": 1e9 * sum(errs) / len(errs), "extractions": len(errs)}
     out["error_worst_ns"] = 1e9 * max(errs, key=abs)
     return out
@@ -84,6 +93,9 @@ def wakeup_figures(tab):
     vddl = tab["v(m_vddl)"][0]
     t_rel = tab["v(m_tpd)"][0]
     out = {"armed_us": 1e6 * timing.first_rise(t, tab["v(armed)"], vddl / 2, t_rel)}
+    iref = tab["@n.xdut.xana.xref.x1.xm5.nsg13_hv_nmos[ids]"]
+    out["ref_settle_us"] = 1e6 * timing.settle_time(t, iref, t_rel)
+    out["iref_na"] = 1e9 * iref[-1]
     zen = tab["v(xdut.zen)"]
     out["extractions"] = len(crossings(t, zen, vddl / 2, "rise", t_rel, t[-1]))
     out["faults"] = len(crossings(t, tab["v(fault)"], vddl / 2, "rise", t_rel, t[-1]))

@@ -3,14 +3,18 @@ the true peak of |V_P - V_N|, and wake-up times (reference within 5 %, ARMED).""
 from .waves import MeasureError, crossings, value_at
 
 
-def flyback_end_errors(t, il, gate, gate_high, pair_window=5e-6):
+def flyback_end_errors(t, il, gate, gate_high, windows=None, pair_window=5e-6):
     """Flyback end minus inductor-current zero, one value per extraction, in seconds.
 
     il: inductor current, positive from LXA to LXB (it rises in EXT1 and decays to zero in
     EXT2). gate: the synchronous rectifier's (SWR's) gate, low = on; the flyback ends where
-    it rises through mid-swing, gate_high / 2. Each gate rise is paired with the falling zero
-    of il nearest to it within pair_window; a gate rise with no such zero is an error."""
+    it rises through mid-swing, gate_high / 2. windows: the extractions as (start, stop)
+    pairs (a gate rise outside them, such as the supply's own ramp at power-up, is no flyback
+    end); None takes every rise. Each gate rise is paired with the falling zero of il nearest
+    to it within pair_window; a gate rise with no such zero is an error."""
     ends = crossings(t, gate, gate_high / 2, "rise")
+    if windows is not None:
+        ends = [te for te in ends if any(a <= te <= b for a, b in windows)]
     zeros = crossings(t, il, 0.0, "fall")
     if not ends:
         raise MeasureError("the rectifier gate never rose: no flyback end")

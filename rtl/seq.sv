@@ -51,7 +51,7 @@ module seq (
   logic [3:0] cnt;
   logic cmpen_q, armed;
   logic pkf, vmf, pdf, zcs, ext2, vm_q;
-  logic tc1, tmo, ft, fa;
+  logic tc1, tmo, ft, fa, clr;
 
   logic ext1, ext, onehot, both, ready, idle;
   logic down_n, clr1_n, clr2_n, zcs_n, tc_n, vm_n, zc_end;
@@ -125,11 +125,25 @@ module seq (
       ft  <= ft ^ tc1;
     end
 
+  // ---- both NVC latches set in IDLE: cleared for one CLK period, sampled on CLK ----
+  // (a level handshake NRST -> POL -> NRST through the analog in ~30 ns ran into lost input
+  // events in the d_cosim model; on CLK the clear is one period long, 30.5 us)
+  always_ff @(posedge CLK or negedge down_n)
+    if (!down_n) clr <= 1'b0;
+    else         clr <= idle & both;
+
   always_ff @(posedge ext1 or negedge down_n)
     if (!down_n) fa <= 1'b0;
     else         fa <= ft;
 
   // ---- outputs; EXT2 counts only once EXT1 has ended, so the switches change together ----
+  // NRST stays high through EXT1 and EXT2: the old low terminal's NVC switch keeps that
+  // terminal at VSS while SW3 takes the inductor current. (Released at EXT2's start, it let the
+  // SW1/SW3 overlap pull the floating Cp ~0.2 V below VSS, and the old latch set again at
+  // once.) In IDLE the next half cycle's low terminal dips below VSS and sets its latch too:
+  // with both POL high, NRST goes low from the next CLK edge for one CLK period (clr), after
+  // which only the terminal still below VSS sets its latch again. The same rule answers a
+  // missed half cycle (both set by the beam in IDLE).
   logic e2;
   assign e2 = ext2 & ~ext1;
 
@@ -138,7 +152,7 @@ module seq (
   assign VMEN  = idle;
   assign ZEN   = ext;
   assign PKRST = ~armed | (~ext1 & (ext2 | ~ready));
-  assign NRST  = armed & ~tmo & (ext1 | (~ext2 & ~both));
+  assign NRST  = armed & ~tmo & ~clr;   // latches kept through EXT2 (see below)
   assign PARK  = ~armed;
   assign SW1P  = ext1 & POLN;
   assign SW1N  = ext1 & POLP;

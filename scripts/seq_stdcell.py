@@ -2,11 +2,14 @@
 """Write the synthesised sequencer as kit stdcell transistor subcircuits.
 
 Reads the Yosys netlist build/logic/seq_syn.v (flat, mapped to sg13g2_stdcell, written with
-write_verilog -noattr) and writes build/logic/seq_stdcell.spice: one subcircuit seq_tr with the
-ports of seq_cosim (VDDL VSS, then the seq row of docs/interfaces.md), each cell an instance of
-the kit's sg13g2_* transistor subcircuit on VDDL/VSS. As in cells/seq_cosim.spice, every input
-enters and every output leaves through a kit sg13g2_buf_1, so seq_tr can stand in for seq_cosim.
-The power-down bench simulates it for the logic's leakage, which d_cosim cannot show.
+write_verilog -noattr) and writes build/logic/seq_stdcell.spice with two subcircuits, both with
+the ports of seq_cosim (VDDL VSS, then the seq row of docs/interfaces.md):
+  seq_logic_tr  the synthesised cells alone, each an instance of the kit's sg13g2_* transistor
+                subcircuit on VDDL/VSS;
+  seq_tr        seq_logic_tr with a kit sg13g2_buf_1 on every input and output, as in
+                cells/seq_cosim.spice, so that it can stand in for seq_cosim.
+The power-down bench runs seq_logic_tr beside the d_cosim model for the logic's supply current,
+which d_cosim cannot show.
 
     python3 scripts/seq_stdcell.py [build/logic/seq_syn.v [build/logic/seq_stdcell.spice]]
 """
@@ -73,7 +76,7 @@ def main():
              f"* {len(cells)} cells and 24 boundary buffers. Under signoff the .include below is dropped and signoff supplies",
              f"* each sg13g2_* subcircuit that is instantiated.",
              f".include {KIT}", "",
-             ".subckt seq_tr " + " ".join(PORTS)]
+             ".subckt seq_logic_tr VDDL VSS " + " ".join("i_" + p for p in PORTS[2:])]
     spare = 0
     for kind, name, conns in cells:
         if kind not in ports:
@@ -91,6 +94,9 @@ def main():
     used = {node for line in lines if line.startswith("x") for node in line.split()[1:-1]}
     if missing := [port for port in PORTS[2:] if "i_" + port not in used]:
         raise SystemExit(f"seq_stdcell: ports {missing} reach no cell")
+    lines += [".ends seq_logic_tr", "",
+              ".subckt seq_tr " + " ".join(PORTS),
+              "xlogic VDDL VSS " + " ".join("i_" + p for p in PORTS[2:]) + " seq_logic_tr"]
     # the boundary buffers of seq_cosim: X A VDD VSS
     lines += [f"xbi_{port.lower()} i_{port} {port} VDDL VSS sg13g2_buf_1" for port in PORTS[2:11]]
     lines += [f"xbo_{port.lower()} {port} i_{port} VDDL VSS sg13g2_buf_1" for port in PORTS[11:]]

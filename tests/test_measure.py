@@ -90,6 +90,17 @@ def test_flyback_late_and_early_signs():
     assert e[0] == pytest.approx(-200e-9, abs=15e-9)
 
 
+def test_flyback_windows_drop_rises_outside_extractions():
+    t, il, g = flyback(10e-6, 10.1e-6)
+    g = [3.0 if a < 1e-6 else v for a, v in zip(t, g)]  # a power-up rise before the window
+    g[0] = 0.0
+    e = timing.flyback_end_errors(t, il, g, 3.0, windows=[(5e-6, 12e-6)])
+    assert len(e) == 1
+    assert e[0] == pytest.approx(100e-9, abs=15e-9)
+    with pytest.raises(MeasureError):
+        timing.flyback_end_errors(t, il, g, 3.0, windows=[(12e-6, 20e-6)])
+
+
 def test_flyback_swapped_gate_edge_fails():
     t, il, g = flyback(10e-6, 10.1e-6, gate_rises=False)
     with pytest.raises(MeasureError):

@@ -4,7 +4,10 @@
 //
 // The model (times from docs/interfaces.md and the architecture's budgets, rounded):
 //   core bias:  BIASOK rises bias_ns after CMPEN, falls with it
-//   nvc:        POLP/POLN latches, set by the beam (tasks), cleared 100 ns after NRST falls
+//   nvc:        POLP/POLN latches, set by the beam (tasks), cleared 100 ns after NRST falls;
+//               low_p is the terminal below VSS now, whose latch sets again 100 ns after NRST
+//               rises; EXT2's start (SW1/SW3 overlap) puts the other terminal below VSS and sets
+//               its latch, so an extraction ends with both set; rest() is the beam at rest
 //   pkd:        PEAK is held low while PKRST is high
 //   vmdiode:    VMON follows the beam's request while VMEN is high, falls 50 ns after VMEN
 //   zcd:        ZC = 0 while ZEN is low; in EXT1 high 200 ns after ZEN, low a quarter period
@@ -39,9 +42,25 @@ module tb_seq;
   end
   always @(negedge CMPEN) BIASOK = 1'b0;
 
+  // low_p: which terminal is below VSS now (1 = VP, 0 = VN, -1 = neither); after a clear, its
+  // latch sets again as soon as NRST is high
+  int low_p = -1;
   always @(negedge NRST) begin
     #100;
     if (!NRST) begin POLP = 1'b0; POLN = 1'b0; end
+  end
+  always @(posedge NRST) begin
+    #100;
+    if (NRST && low_p == 1) POLP = 1'b1;
+    if (NRST && low_p == 0) POLN = 1'b1;
+  end
+  // EXT2's start: the SW1/SW3 overlap pulls the old high terminal (the next low one) below VSS
+  always @(posedge SWR) begin
+    #30;
+    if (SW3) begin
+      low_p = POLP ? 0 : 1;
+      if (NRST) begin if (low_p == 1) POLP = 1'b1; else POLN = 1'b1; end
+    end
   end
 
   always @(posedge PKRST) PEAK = 1'b0;
@@ -67,7 +86,13 @@ module tb_seq;
 
   // the beam sets one NVC latch (its drain dipped below VSS); ignored while NRST is low
   task automatic beam(input bit p);
+    low_p = p;
     if (NRST) begin if (p) POLP = 1'b1; else POLN = 1'b1; end
+  endtask
+
+  // the beam at rest: no terminal below VSS; the latches keep their state until NRST clears them
+  task automatic rest();
+    low_p = -1;
   endtask
 
   task automatic peak();
@@ -124,15 +149,17 @@ module tb_seq;
   // one extraction from EXT1 on; sw1 = "10" (SW1P) or "01" (SW1N)
   task automatic extraction(input string tag, input string sw1, input bit vm);
     string e1 = {"11 0 1 0 1 0 ", sw1, " 100 1 ", vm ? "1" : "0", " -"};
-    string e2 = {"11 0 1 1 0 0 00 011 1 ", vm ? "1" : "0", " 0"};
+    string e2 = {"11 0 1 1 1 0 00 011 1 ", vm ? "1" : "0", " 0"};
     #1 chk({tag, ": EXT1"}, e1);
     wait (ZC === 1'b1);
     #50 chk({tag, ": EXT1 with ZC high"}, e1);
     wait (ZC === 1'b0);
     #1 chk({tag, ": EXT2 on ZC falling"}, e2);
-    #500 chk({tag, ": EXT2 holds, NVC cleared"}, e2);
+    #500 chk({tag, ": EXT2 holds, NVC kept"}, e2);
     wait (ZC === 1'b1);
-    #1 chk({tag, ": IDLE on ZC high"}, IDLE_R);
+    #1 chk({tag, ": IDLE on ZC high, both POL, PKRST high"}, "11 1 0 1 1 0 00 110 1 0 0");
+    clks(1); chk({tag, ": both POL: NRST low from the next CLK"}, "11 1 0 1 0 0 00 110 1 0 0");
+    clks(1); #300 chk({tag, ": new low terminal's latch only"}, IDLE_C);
   endtask
 
   initial begin
@@ -153,7 +180,7 @@ module tb_seq;
     #1 chk("SECE: POLP sets, PKRST released", IDLE_C);
     #20000 peak();
     extraction("SECE", "01", 1'b0);
-    if (POLP || POLN) begin failures++; $display("FAIL NVC latches not cleared by EXT2"); end
+    if (POLP || !POLN) begin failures++; $display("FAIL after EXT2: want POLN only (the new low terminal)"); end
 
     // ---- VM half cycle: VN low (POLN), VMON plateau ----
     #5000 beam(0);
@@ -165,10 +192,10 @@ module tb_seq;
     #20000 vmon_req = 1'b0;
     #49 chk("VM: before VMON falls", "11 1 0 0 1 0 00 110 1 1 0");
     #2 extraction("VM", "10", 1'b1);
-    chk("VM: VM cleared in IDLE", IDLE_R);
+    chk("VM: VM cleared in IDLE", IDLE_C);   // POLP: the new low terminal's latch
 
     // ---- ZC high before EXT1 is not "seen in EXT1": its fall must not start EXT2 ----
-    #5000 beam(1);
+    #5000 beam(1);                   // VP low: its latch is already set since the VM extraction
     ZC = 1'b1;                       // out of contract: ZC high while ZEN is low
     #20000 peak();
     #1 chk("ZC seen: EXT1", "11 0 1 0 1 0 01 100 1 0 -");
@@ -177,18 +204,25 @@ module tb_seq;
     wait (ZC === 1'b1);              // the model's zcd answers now
     #1 chk("ZC seen: EXT1 with ZC seen", "11 0 1 0 1 0 01 100 1 0 -");
     wait (ZC === 1'b0);
-    #1 chk("ZC seen: EXT2", "11 0 1 1 0 0 00 011 1 0 0");
+    #1 chk("ZC seen: EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     wait (ZC === 1'b1);
-    #1 chk("ZC seen: back in IDLE", IDLE_R);
+    #1 chk("ZC seen: back in IDLE, both POL", "11 1 0 1 1 0 00 110 1 0 0");
+    clks(1); chk("ZC seen: both POL: NRST low from the next CLK", "11 1 0 1 0 0 00 110 1 0 0");
+    clks(1); #300;
 
     // ---- time-out in EXT1: the zcd never answers ----
+    // POLN is left set by the last extraction; VP low before any PEAK is a missed half cycle:
+    // both set, NRST clears them for one CLK period, and POLP (VP still below VSS) sets again
+    // before the PEAK
     @(posedge CLK);
     #2000 beam(1);
+    clks(2); #300;                   // the clear takes one CLK period from the next CLK edge
     zc_ext1 = 1'b0;
     #1000 peak();
     #1 chk("time-out: EXT1", "11 0 1 0 1 0 01 100 1 0 0");
     clks(1); chk("time-out: still EXT1 after 1 CLK", "11 0 1 0 1 0 01 100 1 0 0");
     clks(1); chk("time-out: IDLE parked, NRST low, FAULT", "11 1 0 1 0 0 00 110 1 0 1");
+    rest();                          // the beam at rest: the time-out's NRST pulse clears POLP for good
     clks(1); chk("time-out: NRST back after 1 CLK", "11 1 0 1 1 0 00 110 1 0 1");
     zc_ext1 = 1'b1;
     #2000 beam(0);
@@ -196,26 +230,31 @@ module tb_seq;
     #1000 peak();
     #1 chk("time-out: FAULT cleared at EXT1", "11 0 1 0 1 0 10 100 1 0 0");
     wait (ZC === 1'b1); wait (ZC === 1'b0); wait (ZC === 1'b1);
-    #1 chk("time-out: next extraction ends", IDLE_R);
+    #1 chk("time-out: next extraction ends, both POL", "11 1 0 1 1 0 00 110 1 0 0");
+    clks(2); #300;
 
     // ---- time-out in EXT2: the flyback end is never seen ----
+    // POLP is left set by the last extraction; VN low first is a missed half cycle (POLN only)
     @(posedge CLK);
     #2000 beam(0);
+    clks(2); #300;                   // the clear takes one CLK period from the next CLK edge
     zc_ext2 = 1'b0;
     #1000 peak();
     wait (ZC === 1'b1); wait (ZC === 1'b0);
-    #1 chk("time-out EXT2: in EXT2", "11 0 1 1 0 0 00 011 1 0 0");
+    #1 chk("time-out EXT2: in EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     clks(2); chk("time-out EXT2: IDLE, NRST low, FAULT", "11 1 0 1 0 0 00 110 1 0 1");
     zc_ext2 = 1'b1;
     clks(1); chk("time-out EXT2: NRST back", "11 1 0 1 1 0 00 110 1 0 1");
 
     // ---- both POL high in IDLE: a missed half cycle ----
     #3000 beam(1); beam(0);
-    #1 chk("both POL: NRST low, PKRST high", "11 1 0 1 0 0 00 110 1 0 1");
+    #1 chk("both POL: PKRST high", "11 1 0 1 1 0 00 110 1 0 1");
     PEAK = 1'b1;                     // out of contract while PKRST is high: must not trigger
-    #50 chk("both POL: PEAK ignored", "11 1 0 1 0 0 00 110 1 0 1");
+    #50 chk("both POL: PEAK ignored", "11 1 0 1 1 0 00 110 1 0 1");
     PEAK = 1'b0;
-    #100 chk("both POL: cleared, NRST back", "11 1 0 1 1 0 00 110 1 0 1");
+    clks(1); chk("both POL: NRST low from the next CLK", "11 1 0 1 0 0 00 110 1 0 1");
+    clks(1); #1 chk("both POL: cleared, NRST back after one CLK", "11 1 0 1 1 0 00 110 1 0 1");
+    #300 chk("both POL: VN still below VSS sets POLN", "11 1 0 0 1 0 00 110 1 0 1");
 
     // ---- PD rising in EXT1: the extraction finishes, then parked ----
     #3000 beam(0);
@@ -224,7 +263,7 @@ module tb_seq;
     #3000 PD = 1'b1;
     #1 chk("PD in EXT1: still EXT1, biases up", "11 0 1 0 1 0 10 100 1 0 0");
     wait (ZC === 1'b0);
-    #1 chk("PD in EXT1: EXT2", "11 0 1 1 0 0 00 011 1 0 0");
+    #1 chk("PD in EXT1: EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     wait (ZC === 1'b1);
     #1 chk("PD in EXT1: parked, biases off", PARKED0);
     #50000 chk("PD in EXT1: stays parked", PARKED0);
@@ -238,13 +277,15 @@ module tb_seq;
     #1 chk("PD on VM: forced EXT1", "11 0 1 0 1 0 01 100 1 1 0");
     wait (ZC === 1'b1);
     wait (ZC === 1'b0);
-    #1 chk("PD on VM: EXT2", "11 0 1 1 0 0 00 011 1 1 0");
+    #1 chk("PD on VM: EXT2", "11 0 1 1 1 0 00 011 1 1 0");
     wait (ZC === 1'b1);
     #1 chk("PD on VM: parked, biases off", PARKED0);
     vmon_req = 1'b0;
     #(3 * TCLK) chk("PD on VM: stays parked", PARKED0);
 
     // ---- PD in IDLE with PKRST = 1: parked at once ----
+    // the beam at rest while parked (NRST low has cleared both latches): no POL after wake-up
+    rest();
     wake_up();
     #5000 PD = 1'b1;
     #1 chk("PD in IDLE, PKRST=1: parked at once", PARKED0);

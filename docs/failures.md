@@ -1,0 +1,75 @@
+# Design failures met on the way
+
+Each entry: what failed, its cause, and the fix. Views are the schematic unless said.
+
+## Cells
+
+### nvc
+- **Low terminal stalled near -40 mV, the comparator tripped late or never.** With VREC
+  floating, the two beam terminals split Cp's voltage by their parasitic capacitances, which
+  carry only nA of common-mode current; the comparator's 40 nA load had to supply it. Fix:
+  PKRST holds VREC at VSS until a POL is set, so the full beam current pulls the low terminal
+  down (the sequencer keeps PKRST high in IDLE until exactly one POL is high).
+- **The old latch set again after an extraction.** A 10 us stand-in discharge left 0.23 V on Cp
+  and NRST fell while the high terminal was still held, pushing the released terminal to
+  -0.19 V. Fix (block bench): a 20 us discharge (1 % left) and NRST after it; in the macro NRST
+  is low only in EXT2, when Cp is already empty.
+- **"Timestep too small" at comparator and latch flips (node vchip).** Fix: `.option
+  abstol=1e-15 chgtol=1e-16` with gear and reltol 1e-4 in every bench that holds the nvc
+  (reltol 1e-3 alone still failed).
+- **The same error at 10 ns control edges through 1 kohm into gate-only nets (ff_hot).** Fix:
+  the block bench drives its controls through 10 kohm plus ~100 fF of wire, as a level
+  shifter's output does.
+
+### vmdiode
+- **The store fed about 0.9 mA back into VREC.** The stand-in extraction fired while the pass
+  PMOS was still on. Fix: EN low during the extraction (the sequencer's VMEN is low in EXT1 and
+  EXT2) and the extraction after the beam current's zero.
+- **VM decision slow and corner-dependent (open).** At the current zero the input moves only
+  R_pass x dI/dt, about 0.05 mV/us; at 10 nA the output needs ~80 us to slew after its designed
+  +4 mV threshold, so the early threshold and the late slew cancel only at tt: VMON falls 2.1 us
+  after the zero at tt, 18 us early at ff_hot, and not before the stand-in extraction at
+  ss_cold. 97.6 % of the VM charge still reaches the store at every corner (blk_rect).
+
+### core
+- **pkd's held value drooped ~10 mV before PEAK.** The input pairs' tails follow VREC down and
+  kick the hold node through the VT-side gate capacitance (150 fF hold). Fix: 0.9 pF hold; the
+  hold error is now 1-2.6 mV.
+- **pkd trip 30-35 mV, then 17 mV that failed under mismatch.** A 3:2, then 4:3 ratio. Fix: 5:4,
+  14-16 mV nominal, mean + 3 sigma about 24 mV over 10 samples.
+- **zcd slow in EXT2 (ZC ~300 ns after its static trip).** Below the trip the input device fell
+  into triode and its ~100 fF drain node travelled ~0.5 V on a ramp-integrated current. Fix: a
+  clamp NMOS at the cascode bias holds the drain near saturation, with a replica clamp on the
+  reference side to cancel its ~60 nA; the zcd's own delay is ~95 ns.
+- **zcd drew 2.3 nA with ZEN low.** The clamps' gate floated at a few hundred mV. Fix: pulled
+  to VSS by an inverted ZEN.
+- **zcd trip drifted with the corner (-4.4 to -6.5 mV), against the loop delay's trend.** Fix:
+  units W=14 L=2, an I*R term (1.63 kohm rppd under M2) that grows with the resistor-defined
+  bias, ratio 13:9: trip -4.9 / -5.2 / -4.1 mV at tt / ss_cold / ff_hot.
+- **Floating gates in the disabled states** (pkd's second stages with CMPEN low, zcd's node B
+  with ZEN low). Fix: pulled to VSS in those states.
+
+### ref
+- **The block bench's operating point failed at ss_cold** (an unpowered dead-start instance has
+  nodes that only leakage defines). Fix: that bench starts from uic with PDH held for 10 us.
+
+### sequencer
+- **Yosys reported the 15 outputs undriven.** The cells were unknown to it. Fix: `read_liberty
+  -lib` before reading the netlist.
+- **Every flop X in Icarus.** RSTN was low from time 0, so no falling edge reached the
+  asynchronous resets. Fix: the bench starts RSTN high and drops it at 10 ns.
+- **d_cosim could not load `$ROOT/...`.** signoff expands `$ROOT` in decks and in files they
+  include, not in listed cells. Fix: seq_cosim is reached by `.include`, not listed.
+- **The stdcell transistor netlist missed CLK edges** with a 2 ns maximum step (gear). A
+  numerical error, not a netlist one: with reltol 1e-4 and 0.5 ns steps it counts correctly.
+
+## Benches and measurements
+- **A whole-circuit 8 ms run took over 10 minutes.** `.tran 100n 8m` caps the internal step at
+  the print step, 100 ns. Fix: `.tran 1u 8m 0 5u`.
+- **C_STORE started at 0.12-0.48 V instead of its precharge.** The operating point failed
+  (gmin and source stepping) and ngspice's fallback, a transient operating point, drops `.ic`.
+  A run from `uic` failed at its first time point instead. Fix: the supplies ramp from 0 V over
+  10 us, so the operating point at t = 0 is all zeros and converges, and a bench current pulse
+  charges the store to its precharge in the first 5 us.
+- **`{vddl}` in a `.control` block is not substituted, and `let x = a > b` is an output
+  redirect.** Fix: thresholds from `mean(v(vddl))`; comparisons with `gt`.
