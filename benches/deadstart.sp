@@ -37,7 +37,9 @@ tran 50n 400u uic
 * B: dead start, from VCHIP at 90% (100 us)
 let ifb = -1
 meas tran ifb avg i(vib) from=360u to=400u
-if ifb > 0
+* a reference below 5 nA has not started (its design current is 13-35 nA over the corners):
+* no figure, so the row fails
+if ifb > 5e-9
   let hib = ifb*1.05
   let lob = ifb*0.95
   let tupb = -1
