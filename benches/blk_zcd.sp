@@ -8,7 +8,8 @@ blk_zcd: zero-crossing detector through two extractions
 *   extraction B: 27.3 mV/us (VSTORE 3.0 V), zeros at 79.8848 us and 84.3358 us
 * ZEN (10 ns edges through 1 kohm) high 10-38 us and 60-85.3 us. ZC loaded with a stdcell input
 * and 20 fF. Prints zc_fall_ns and zc_fall2_ns (EXT1 of A and B, ZC falling minus LXA zero), zc_rise18_ns and
-* zc_rise30_ns (EXT2, ZC rising minus LXA zero; about -150 ns by design), izcd_ua (ZEN high),
+* zc_rise30_ns (EXT2, ZC rising minus LXA zero; by design about -20 ns averaged over the two
+* slopes, so that the ~20 ns from ZC to the rectifier's gate ends the flyback at the zero), izcd_ua (ZEN high),
 * izcd_off_na (ZEN low, settled), zc_zenlow (1 if ZC went high while ZEN was low),
 * zc_ready_ns (ZEN rising to ZC high, LXA at the peak).
 .include cells/core.spice

@@ -134,18 +134,23 @@ XNC OUT C VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ;
 
 * ---------------------------------------------------------------------------------------
 * core_zcd: zero-crossing detector, LXA against VSS, common gate.
-* Reference branch: I2 = 4 uA into the diode stack M2c over M2 (13 units, sources on the
-* 1.63 kohm rppd ROS) makes VG and the cascode gate VC. Input branch: M1 (9 units, gate VG,
+* Reference branch: I2 = 4 uA into the diode stack M2c over M2 (12 units, sources on the
+* 0.70 kohm rppd ROS) makes VG and the cascode gate VC. Input branch: M1 (10 units, gate VG,
 * source on LXA) under the cascode M1c, loaded by the 4 uA copy I1 at A. Weak inversion
-* (W/L = 7 a unit). A crosses the second stage's trip when
-*   LXA = I2 ROS - n Vt ln(13/9) ~ 6.0 - 10.9 = -4.9 mV at tt:
-* the designed offset that makes ZC rise ~150 ns before the inductor current's zero
-* (16-27 mV/us), so that the ~150 ns loop after ZC ends the flyback on time on average.
-* n Vt ln(13/9) alone moved the trip from -4.4 (ss_cold) to -6.5 mV (ff_hot); I2 ROS follows
-* the resistor-defined bias (low at ss_cold, high at ff_hot) and cancels most of it: block
-* bench trip -4.9 / -5.2 / -4.1 mV and own delay ~95 / 112 / 81 ns at tt / ss_cold / ff_hot.
-* Offset (sigma): M1/M2 7 mV um per device on 252/364 um2: 0.57 mV; I1/I2 mirror 0.2 mV;
-* ROS 1.5 % of 6 mV: 0.1 mV.
+* (W/L = 8 a unit). A crosses the second stage's trip when
+*   LXA = I2 ROS - n Vt ln(12/10) ~ 2.6 - 5.4 = -2.8 mV at tt (hand estimate):
+* the designed offset. With the ~20 ns loop after ZC (logic, level shifter, gate driver to
+* the synchronous rectifier's gate at mid-swing), ZC should rise ~20 ns before the inductor
+* current's zero. ZC rises at -V_off/slope + t_d after that zero: -V_off/slope spreads the two
+* EXT2 slopes (16.4 mV/us at VSTORE 1.8 V, 27.3 mV/us at 3.0 V) apart, and the zcd's own delay
+* t_d (~100 ns) pulls both later, so the offset is only as large as needed to bring their
+* mean to -20 ns: block bench -51 / +11 ns (1.8 / 3.0 V) at tt.
+* Both terms are half those of the earlier -4.9 mV design (13/9 with 1.63 kohm), so their
+* corner drifts still cancel: n Vt ln(12/10) rises with temperature and the ff bias current,
+* I2 ROS follows the resistor-defined bias (low at ss_cold, high at ff_hot). Block bench trip,
+* from the two slopes: -2.5 / -2.5 / -2.4 mV and own delay ~103 / 120 / 89 ns at tt / ss_cold / ff_hot.
+* Offset (sigma): M1/M2 7 mV um per device on 320/384 um2: 0.53 mV; I1/I2 mirror 0.2 mV;
+* ROS 1.5 % of 2.6 mV: 0.04 mV. 20-sample mismatch at tt: 0.44 mV (27 / 16 ns at 16.4 / 27.3 mV/us).
 * ZEN low: the resistor branch is open and PB at VCHIP: zero current; ZC forced to 0 by the NAND.
 .subckt core_zcd LXA VDDL VCHIP VSS ZEN ZC
 * -- ZEN-gated resistor-defined bias: I = (VCHIP - Vsg) / R = (3.0 - 1.05) / 490 kohm = 4 uA
@@ -159,34 +164,34 @@ XVCD VC ZENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.
 * -- reference branch
 XP2 VC PB VCHIP VCHIP sg13_hv_pmos w=12u l=6u ad=4.08p as=4.08p pd=24.7u ps=24.7u ; I2 = 4 uA, matched to XP1
 XM2C VC VC VG VSS sg13_hv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; cascode diode: VC = VG + Vgs
-XM2_1 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 1 of 13
-XM2_2 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 2 of 13
-XM2_3 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 3 of 13
-XM2_4 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 4 of 13
-XM2_5 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 5 of 13
-XM2_6 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 6 of 13
-XM2_7 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 7 of 13
-XM2_8 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 8 of 13
-XM2_9 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 9 of 13
-XM2_10 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 10 of 13
-XM2_11 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 11 of 13
-XM2_12 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 12 of 13
-XM2_13 VG VG RS VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; reference unit 13 of 13
-XROS RS VSS VSS rppd w=2u l=12.3u ; 1.63 kohm: lifts the reference by I2 R (~6 mV at tt); I2 R grows with the bias current (low at ss_cold, high at ff_hot) as n Vt ln(13/9) does, so their difference, the trip, holds over corners
+XM2_1 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 1 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_2 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 2 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_3 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 3 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_4 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 4 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_5 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 5 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_6 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 6 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_7 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 7 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_8 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 8 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_9 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 9 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_10 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 10 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_11 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 11 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XM2_12 VG VG RS VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; reference unit 12 of 12, W/L 8 for weak inversion, 32 um2 for matching
+XROS RS VSS VSS rppd w=2u l=5.1u ; 0.70 kohm: lifts the reference by I2 R (~2.6 mV at tt), sized for the -20 ns mean ZC lead over both EXT2 slopes; I2 R grows with the bias current (low at ss_cold, high at ff_hot) as n Vt ln(12/10) does, so their difference, the trip, holds over corners
 * -- input branch
 XP1 A PB VCHIP VCHIP sg13_hv_pmos w=12u l=6u ad=4.08p as=4.08p pd=24.7u ps=24.7u ; I1 = 4 uA
 XM1C A VC D1 VSS sg13_hv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; cascode: keeps M1's drain cap off A, Vds1 = Vds2
 XCL1 VCHIP VC D1 VSS sg13_hv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clamp: holds D1 ~0.2 V under VG while LXA is below the trip, so M1 never falls into triode and D1 need not travel
 XCL2 VCHIP VC VG VSS sg13_hv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its replica on the reference side: the same ~60 nA at balance, no offset
-XM1_1 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 1 of 9
-XM1_2 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 2 of 9
-XM1_3 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 3 of 9
-XM1_4 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 4 of 9
-XM1_5 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 5 of 9
-XM1_6 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 6 of 9
-XM1_7 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 7 of 9
-XM1_8 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 8 of 9
-XM1_9 D1 VG LXA VSS sg13_hv_nmos w=14u l=2u ad=4.76p as=4.76p pd=28.7u ps=28.7u ; input unit 9 of 9
+XM1_1 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 1 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_2 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 2 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_3 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 3 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_4 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 4 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_5 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 5 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_6 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 6 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_7 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 7 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_8 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 8 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_9 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 9 of 10, W/L 8 for weak inversion, 32 um2 for matching
+XM1_10 D1 VG LXA VSS sg13_hv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; input unit 10 of 10, W/L 8 for weak inversion, 32 um2 for matching
 * -- second stage: B low while LXA is above the trip
 XP3 B PB VCHIP VCHIP sg13_hv_pmos w=12u l=6u ad=4.08p as=4.08p pd=24.7u ps=24.7u ; I3 = 4 uA, flows only while A is high
 XM3 B A VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small gate on A

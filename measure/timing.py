@@ -3,29 +3,40 @@ the true peak of |V_P - V_N|, and wake-up times (reference within 5 %, ARMED).""
 from .waves import MeasureError, crossings, value_at
 
 
-def flyback_end_errors(t, il, gate, gate_high, windows=None, pair_window=5e-6):
+def flyback_end_errors(t, il, gate, gate_high, windows=None, pair_window=5e-6, fit=1e-6):
     """Flyback end minus inductor-current zero, one value per extraction, in seconds.
 
-    il: inductor current, positive from LXA to LXB (it rises in EXT1 and decays to zero in
-    EXT2). gate: the synchronous rectifier's (SWR's) gate, low = on; the flyback ends where
-    it rises through mid-swing, gate_high / 2. windows: the extractions as (start, stop)
-    pairs (a gate rise outside them, such as the supply's own ramp at power-up, is no flyback
-    end); None takes every rise. Each gate rise is paired with the falling zero of il nearest
-    to it within pair_window; a gate rise with no such zero is an error."""
+    il: inductor current, positive from LXA to LXB (it rises in EXT1 and decays linearly to
+    zero in EXT2, slope -VSTORE/L). gate: the synchronous rectifier's (SWR's) gate, low = on;
+    the flyback ends where it rises through mid-swing, gate_high / 2. windows: the
+    extractions as (start, stop) pairs (a gate rise outside them, such as the supply's own
+    ramp at power-up, is no flyback end); None takes every rise.
+
+    A late end: il has crossed zero before it (the store fed current back); the zero is that
+    crossing, the last one before the end within pair_window. An early end: il is still
+    positive, and after it decays only slowly through the parked path, so the zero is where
+    il would have reached zero at the slope it had over `fit` before the end (a straight-line
+    fit, as EXT2's current is a ramp). A flyback end with neither (no crossing, and no
+    decaying current before it) is an error."""
     ends = crossings(t, gate, gate_high / 2, "rise")
     if windows is not None:
         ends = [te for te in ends if any(a <= te <= b for a, b in windows)]
-    zeros = crossings(t, il, 0.0, "fall")
     if not ends:
         raise MeasureError("the rectifier gate never rose: no flyback end")
+    zeros = crossings(t, il, 0.0, "fall")
     errs = []
     for te in ends:
-        near = [z for z in zeros if abs(z - te) <= pair_window]
-        if not near:
-            raise MeasureError(f"flyback end at {te:g} s has no current zero within "
-                               f"{pair_window:g} s")
-        tz = min(near, key=lambda z: abs(z - te))
-        errs.append(te - tz)
+        before = [z for z in zeros if te - pair_window <= z <= te]
+        i_end = value_at(t, il, te)
+        if before and i_end <= 0:
+            errs.append(te - before[-1])
+            continue
+        i_fit = value_at(t, il, te - fit)
+        slope = (i_end - i_fit) / fit
+        if i_end <= 0 or slope >= 0:
+            raise MeasureError(f"flyback end at {te:g} s: no current zero before it and no "
+                               f"decaying current to extrapolate")
+        errs.append(te - (te + i_end / -slope))
     return errs
 
 

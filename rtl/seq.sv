@@ -51,16 +51,16 @@ module seq (
   logic [3:0] cnt;
   logic cmpen_q, armed;
   logic pkf, vmf, pdf, zcs, ext2, vm_q;
-  logic tc1, tmo, ft, fa, clr;
+  logic tc1, tmo, ft, fa, clr, post;
 
   logic ext1, ext, onehot, both, ready, idle;
-  logic down_n, clr1_n, clr2_n, zcs_n, tc_n, vm_n, zc_end;
+  logic down_n, clr1_n, clr2_n, zcs_n, tc_n, vm_n, zc_end, post_n;
 
   assign ext1   = pkf | vmf | pdf;
   assign ext    = ext1 | ext2;
   assign onehot = POLP ^ POLN;
   assign both   = POLP & POLN;
-  assign ready  = onehot & ~tmo;        // IDLE with PKRST = 0: Cp charged, polarity known
+  assign ready  = onehot & ~tmo & ~post; // IDLE with PKRST = 0: Cp charged, polarity known
   assign idle   = armed & ~ext;
   assign zc_end = ZC & ~ext1;           // ZC high outside EXT1: the end of EXT2
 
@@ -72,6 +72,7 @@ module seq (
   assign zcs_n  = RSTN & ext1;
   assign tc_n   = RSTN & ext;
   assign vm_n   = RSTN & armed & ~tmo & ~zc_end;      // VM = 0 back in IDLE
+  assign post_n = down_n & ~clr & ~tmo;               // stale latches cleared (clr, time-out, park)
 
   // ---- wake-up: CMPEN after 4 CLK, ARMED after 12 CLK with BIASOK ----
   always_ff @(posedge CLK or negedge down_n)
@@ -125,12 +126,19 @@ module seq (
       ft  <= ft ^ tc1;
     end
 
-  // ---- both NVC latches set in IDLE: cleared for one CLK period, sampled on CLK ----
-  // (a level handshake NRST -> POL -> NRST through the analog in ~30 ns ran into lost input
-  // events in the d_cosim model; on CLK the clear is one period long, 30.5 us)
+  // ---- after an extraction (post) or with both NVC latches set in IDLE: the latches are
+  // cleared for one CLK period, from the next CLK edge (clr). post is set as EXT2 starts, so
+  // the old low terminal's latch, kept through EXT2, never counts as a charged Cp (no PEAK
+  // trigger, PKRST held, and a PD-forced extraction parks at once). A level handshake
+  // NRST -> POL -> NRST through the analog in ~30 ns ran into lost input events in the d_cosim
+  // model; on CLK the clear is one period long, 30.5 us.
+  always_ff @(negedge ZC or negedge post_n)
+    if (!post_n) post <= 1'b0;
+    else         post <= post | zcs;
+
   always_ff @(posedge CLK or negedge down_n)
     if (!down_n) clr <= 1'b0;
-    else         clr <= idle & both;
+    else         clr <= idle & (both | post);
 
   always_ff @(posedge ext1 or negedge down_n)
     if (!down_n) fa <= 1'b0;
@@ -140,10 +148,9 @@ module seq (
   // NRST stays high through EXT1 and EXT2: the old low terminal's NVC switch keeps that
   // terminal at VSS while SW3 takes the inductor current. (Released at EXT2's start, it let the
   // SW1/SW3 overlap pull the floating Cp ~0.2 V below VSS, and the old latch set again at
-  // once.) In IDLE the next half cycle's low terminal dips below VSS and sets its latch too:
-  // with both POL high, NRST goes low from the next CLK edge for one CLK period (clr), after
-  // which only the terminal still below VSS sets its latch again. The same rule answers a
-  // missed half cycle (both set by the beam in IDLE).
+  // once.) Back in IDLE, NRST goes low from the next CLK edge for one CLK period (clr, post),
+  // after which only the terminal below VSS, the next half cycle's low one, sets its latch
+  // again. The same rule answers a missed half cycle (both set by the beam in IDLE).
   logic e2;
   assign e2 = ext2 & ~ext1;
 

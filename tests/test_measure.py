@@ -90,6 +90,18 @@ def test_flyback_late_and_early_signs():
     assert e[0] == pytest.approx(-200e-9, abs=15e-9)
 
 
+def test_flyback_early_end_with_slow_decay_after_it():
+    # the gate rises 300 ns before the ramp's zero; after it the current decays slowly
+    # (parked path, tau 50 us) and never crosses zero: the zero is extrapolated on the ramp
+    t = ramp(4001, 0.0, 20e-6)
+    te = 9.7e-6
+    i_te = 7e-3 * (1 - te / 10e-6)
+    il = [7e-3 * (1 - a / 10e-6) if a < te else i_te * math.exp(-(a - te) / 50e-6) for a in t]
+    g = [0.0 if a < te else 3.0 for a in t]
+    e = timing.flyback_end_errors(t, il, g, 3.0)
+    assert e[0] == pytest.approx(-300e-9, abs=15e-9)
+
+
 def test_flyback_windows_drop_rises_outside_extractions():
     t, il, g = flyback(10e-6, 10.1e-6)
     g = [3.0 if a < 1e-6 else v for a, v in zip(t, g)]  # a power-up rise before the window
@@ -109,7 +121,7 @@ def test_flyback_swapped_gate_edge_fails():
 
 def test_flyback_with_no_current_zero_fails():
     t = ramp(101, 0.0, 20e-6)
-    il = [1e-3] * len(t)
+    il = [1e-3] * len(t)   # flat: no zero before the end and nothing decaying to extrapolate
     g = [0.0 if a < 10e-6 else 3.0 for a in t]
     with pytest.raises(MeasureError):
         timing.flyback_end_errors(t, il, g, 3.0)

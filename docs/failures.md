@@ -53,7 +53,23 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
 - **The block bench's operating point failed at ss_cold** (an unpowered dead-start instance has
   nodes that only leakage defines). Fix: that bench starts from uic with PDH held for 10 us.
 
-### sequencer
+### sequencer and its loop with the NVC
+- **Only one extraction, then the harvest stopped (whole circuit).** NRST went low at EXT2's
+  start, releasing the old low terminal's NVC switch while SW1 (slowed for the SW1/SW3
+  make-before-break) still joined Cp to LXA, now at -I*R_SW3: the floating Cp was pulled
+  ~0.2 V below VSS, and the old latch set again when NRST rose. Delaying NRST's fall at the NVC
+  (a drvn timing stage, ~40 ns) was not enough. Fix: NRST stays high through EXT2 (the old low
+  terminal stays at VSS), and the latches are cleared after the extraction.
+- **The NVC latches' clear stalled with NRST low for good (whole circuit).** The clear was a
+  level handshake: both POL high -> NRST low -> both POL low -> NRST high, ~30 ns around the
+  loop through the analog. The d_cosim model kept NRST low with both POL low for ms: an input
+  event was lost (its code drops queued input events when it truncates a time step for an
+  output). Not reproduced on the logic alone in a small deck. Fix: the clear is timed by CLK:
+  after every extraction (post, set as EXT2 starts) and whenever both POL are high, NRST is low
+  for one CLK period from the next CLK edge; the old latch, stale after EXT2, never counts as a
+  charged Cp, so no PEAK can trigger on it and a PD-forced extraction parks at once.
+- **A PD-forced extraction did not park** (bench pd): the stale latch left after EXT2 looked
+  like a charged Cp. Fixed by the same post flag.
 - **Yosys reported the 15 outputs undriven.** The cells were unknown to it. Fix: `read_liberty
   -lib` before reading the netlist.
 - **Every flop X in Icarus.** RSTN was low from time 0, so no falling edge reached the
@@ -64,6 +80,25 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   numerical error, not a netlist one: with reltol 1e-4 and 0.5 ns steps it counts correctly.
 
 ## Benches and measurements
+- **The dead-start figure passed with the reference off.** The bench measured settling to the
+  run's own final value, and a reference stuck at zero "settled" at 3 pA (found by the planted
+  fault ref_kick_wrong_line). Fix: below 5 nA (the design current is 13-35 nA over the corners)
+  the bench prints no figure, so the row fails.
+- **The flyback-end measure found no current zero when the flyback ended early.** After an early
+  end the inductor's leftover current decays through the parked path (SW2 + SW3, tau ~50 us)
+  and never crosses zero. Fix: the zero is extrapolated on EXT2's current ramp from the slope
+  over the last microsecond before the end (tests/test_measure.py has the case).
+- **Whole-circuit runs stopped with "timestep too small"** at ARMED, at CMPEN's rise and in
+  power-down, depending on small changes (input buffers, wire loads, tolerances). Fix so far:
+  gear with reltol 2e-4, abstol 1e-15, chgtol 1e-16 (reltol 1e-4 failed at CMPEN's rise,
+  default abstol at the first VM conduction), a kit buffer in transistors on every flag input
+  of the logic, 10 fF on every logic output net, 500 ps dac_bridge edges.
+- **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
+  made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
+  straight into its bridge; an 8 ms run takes ~5.7 min.
+- **The power-down bench with the transistor logic connected to the macro's nets did not finish
+  in 20 minutes** (its flops' ~10 ps edges at every CLK edge). Fix: the transistor logic is held
+  in its power-down state beside the macro, CLK stopped, for its static current.
 - **A whole-circuit 8 ms run took over 10 minutes.** `.tran 100n 8m` caps the internal step at
   the print step, 100 ns. Fix: `.tran 1u 8m 0 5u`.
 - **C_STORE started at 0.12-0.48 V instead of its precharge.** The operating point failed

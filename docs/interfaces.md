@@ -43,16 +43,17 @@ buffer (transistors, on VDDL) and an lsup level shifter.
 - PD low (wake-up): REFEN=1 at once; CMPEN after 4 CLK; ARMED when 12 CLK have passed and BIASOK
   is high. At ARMED: PARK=0, NRST=1, VMEN=1: IDLE.
 - IDLE: SW2=SW3=1 (inductor parked), SW1P=SW1N=SWR=0, ZEN=0, VMEN=1. PKRST=1 until exactly one
-  of POLP, POLN is high, then PKRST=0 until the extraction. Both POLP and POLN high in IDLE
-  (after every extraction, when the next low terminal sets its latch beside the old one, or a
-  missed half cycle): PKRST=1, and NRST=0 from the next CLK rising edge for one CLK period. VM=1 once VMON is seen high in this
+  of POLP, POLN is high, then PKRST=0 until the extraction. After every extraction (the old
+  low terminal's latch is kept through EXT2 and is stale) and whenever both POLP and POLN are
+  high (a missed half cycle): PKRST=1, no trigger, and NRST=0 from the next CLK rising edge for
+  one CLK period; then the next half cycle's low terminal sets its latch. VM=1 once VMON is seen high in this
   half cycle. Trigger: with VM=1, VMON falling; else PEAK rising while PKRST=0 and exactly one
   POL is high (PEAK is blanked while VMON is high). The trigger starts EXT1.
 - EXT1: VMEN=0, SW3=0, SW2=1, SW1N=POLP, SW1P=POLN (the high terminal goes to LXA), ZEN=1,
   PKRST=0. A VM trigger, like PEAK, needs exactly one POL high. A falling ZC counts only after ZC was seen high in EXT1; it starts EXT2.
 - EXT2: SW1P=SW1N=0, SW3=1, SW2=0, SWR=1, ZEN=1, NRST=1 (the old low terminal's NVC switch
   holds that terminal at VSS while SW3 takes the inductor current), PKRST=1. ZC high (a level)
-  ends it: IDLE (SWR=0, SW2=1, ZEN=0, VM=0).
+  ends it: IDLE (SWR=0, SW2=1, ZEN=0, VM=0), with the latches cleared on the next CLK as above.
 - Time-out: EXT1 plus EXT2 lasting over 2 rising CLK edges ends in IDLE with the inductor
   parked, NRST=0 for one CLK period, PKRST=1, FAULT=1 until the next extraction starts.
 - PD rising while armed: in IDLE with exactly one POL high and PKRST=0 (Cp charged), one forced
