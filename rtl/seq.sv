@@ -72,7 +72,7 @@ module seq (
   assign zcs_n  = RSTN & ext1;
   assign tc_n   = RSTN & ext;
   assign vm_n   = RSTN & armed & ~tmo & ~zc_end;      // VM = 0 back in IDLE
-  assign post_n = down_n & ~clr & ~tmo;               // stale latches cleared (clr, time-out, park)
+  assign post_n = RSTN & ~clr;                        // stale latches cleared (by clr)
 
   // ---- wake-up: CMPEN after 4 CLK, ARMED after 12 CLK with BIASOK ----
   always_ff @(posedge CLK or negedge down_n)
@@ -131,7 +131,10 @@ module seq (
   // the old low terminal's latch, kept through EXT2, never counts as a charged Cp (no PEAK
   // trigger, PKRST held, and a PD-forced extraction parks at once). A level handshake
   // NRST -> POL -> NRST through the analog in ~30 ns ran into lost input events in the d_cosim
-  // model; on CLK the clear is one period long, 30.5 us.
+  // model; on CLK the clear is one period long, 30.5 us. post is cleared by clr (or RSTN)
+  // alone: with down_n or tmo in its reset too, its own output reached its reset through
+  // ready and down_n, a loop on which OpenROAD's clock-tree step crashed; after a park or a
+  // time-out it is cleared by the first clr period in IDLE.
   always_ff @(negedge ZC or negedge post_n)
     if (!post_n) post <= 1'b0;
     else         post <= post | zcs;

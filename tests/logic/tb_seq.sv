@@ -244,6 +244,8 @@ module tb_seq;
     #1 chk("time-out EXT2: in EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     clks(2); chk("time-out EXT2: IDLE, NRST low, FAULT", "11 1 0 1 0 0 00 110 1 0 1");
     zc_ext2 = 1'b1;
+    // EXT2 had started, so the latches count as stale (post) until a clr period clears them
+    clks(1); chk("time-out EXT2: stale latches, NRST low one more CLK", "11 1 0 1 0 0 00 110 1 0 1");
     clks(1); chk("time-out EXT2: NRST back", "11 1 0 1 1 0 00 110 1 0 1");
 
     // ---- both POL high in IDLE: a missed half cycle ----
@@ -269,7 +271,10 @@ module tb_seq;
     #50000 chk("PD in EXT1: stays parked", PARKED0);
 
     // ---- PD on the VM plateau: forced extraction, then parked ----
+    // (the last extraction before the park left post set: the first CLK period in IDLE
+    // clears it, as after any extraction)
     wake_up();
+    clks(2);
     #5000 beam(1);
     #2000 vmon_req = 1'b1;
     #1 chk("PD on VM: VM plateau", "11 1 0 0 1 0 00 110 1 1 0");

@@ -49,13 +49,16 @@ signoff/pending with their reason.
 | ref_loop: DC gain of the reference's positive loop | <= 0.8 | 0.431 (ff_hot) | 0.422-0.431 | schematic | met |
 | model_agreement | <= 10 % | no model yet | | | pending |
 | logic_bench / logic_reset (Icarus, RTL and netlist) | 0 / 0 | 0 / 0 | | RTL, synthesised netlist | met |
-| flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 | the clock-tree step crashes on the current netlist | best on the previous netlist: 0, 0, +297.8/+0.36 ns slow, +299.0/+0.12 ns fast | routed netlist | pending |
+| flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 ns | 0, 0; setup/hold +298.08/+0.342 ns slow, +299.10/+0.115 ns fast | | routed netlist (`make flow`, 4 cores, 161 s) | met in `make flow`; CI's earlier run crashed at the clock tree on the previous netlist (docs/failures.md) |
 | vmsece_extractions, sece_extractions (project): extractions in period 2 | 2 | 2 (all corners) | | schematic | met |
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
 
-All figures: `signoff run signoff/vmsece.toml` on a clean clone (CI's run, 2026-12-21; 53 min
-on 8 cores, SIGNOFF verdict then FAIL only for the flow rows, now pending), from the schematic
-(kind models, no layout extracted). Bench times, one thread a run, from this session's
+All figures but the flow's: `signoff run signoff/vmsece.toml` on a clean clone (CI's run,
+2026-12-21, 53 min on 8 cores; its verdict was FAIL for the flow rows alone, whose clock-tree
+step crashed; the sequencer was then changed to remove the loop that crashed it, and the flow
+figures above are from `make flow` on the changed netlist; after the change vmsece, sece, pd
+and wakeup were re-run at tt with `signoff sim` and printed the same figures, and zcd's two
+failing ff_hot samples still stop), from the schematic (kind models, no layout extracted). Bench times, one thread a run, from this session's
 `signoff sim ... --corner tt` runs (vmsece measured alone; the others with other runs sharing
 the cores, so upper bounds): vmsece 5.7 min, pd 4 min, sece, protect and halfcycle 5-10 min a
 run, wakeup 3 min, zcd 1-2.5 min a sample (120 samples: the longest part of CI), deadstart and

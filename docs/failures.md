@@ -80,12 +80,11 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   numerical error, not a netlist one: with reltol 1e-4 and 0.5 ns steps it counts correctly.
 
 ## Logic flow
-- **OpenROAD's clock-tree step stops with signal 11** (sta::Sta::checkFanoutPreamble, in
-  clock_tree_synthesis) on the netlist with the post and clr flops (74 cells); the netlist
-  before them (69 cells) routed clean with positive slacks. Yosys reports logic loops through
-  asynchronous resets, the new one post -> ready -> down_n -> post_n -> post; breaking it
-  (post cleared by RSTN and clr only, clr reset by RSTN only) is the next step. Open: the flow
-  rows stand in signoff/pending with the earlier netlist's figures.
+- **OpenROAD's clock-tree step stopped with signal 11** (sta::Sta::checkFanoutPreamble, in
+  clock_tree_synthesis) on the netlist with the post flop reset by down_n & ~clr & ~tmo: its
+  own output reached its asynchronous reset through ready and down_n (a loop that Yosys
+  reported). Fix: post is reset by RSTN and clr only; after a park or a time-out the first clr
+  period in IDLE clears it. `make flow` then routes with 0 violations and positive slacks.
 
 ## Benches and measurements
 - **The dead-start figure passed with the reference off.** The bench measured settling to the
