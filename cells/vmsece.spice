@@ -68,9 +68,11 @@ XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
 XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
 XD2 S2H VCHIP VSS G2 drvn ln1=20u
 XD3 S3H VCHIP VSS G3 drvn
-*  NRST's fall (the NVC latches' reset) is delayed ~40 ns, so that the low terminal's NVC switch
-*  lets go only after SW1 is off at EXT2's start: released earlier, it left the inductor current
-*  to pull that terminal ~65 mV below VSS, and its latch set again when NRST rose (wrong POL).
+*  NRST's fall (the NVC latches' clear) is delayed ~40 ns by this timing stage. It was added
+*  while NRST fell at EXT2's start, to release the old low terminal only after SW1 was off;
+*  NRST now stays high through EXT2 and falls at a CLK edge in IDLE, where the delay does
+*  nothing useful. Kept as simulated in every run so far; to be removed at the next
+*  re-verification of the whole circuit.
 XDNR NRSTS VCHIP VSS NRSTH drvn lp1=40u
 XDR SRH VHI VSS GR drvp ln1=20u
 * ---- power switches
