@@ -4,7 +4,8 @@
 #   make test         everything CI runs: build, unit tests, logic tests, then `signoff run`
 #                     whole on each configuration in signoff/
 #   make unit         the measurements' unit tests (pytest)
-#   make plots        redraws docs/img/*.png from the last `make sim` run
+#   make plots        redraws docs/img/*.png from the last tt runs of the benches vmsece and sece
+#                     (signoff sim ... --corner tt); the PNGs are committed with this generator
 #   make logic        the sequencer: synthesis, Liberty cell models, Verilator .so, stdcell netlist
 #   make logic-test   Icarus self-check and reset test on the RTL and on the netlist;
 #                     prints "failures = N" and "x_outputs = N" (sums of the four runs)
@@ -93,12 +94,6 @@ test: logic unit
 
 plots:
 	python3 scripts/plots.py $(SIM_RUN) docs/img/vmsece_tt.png \
-	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (bench vmsece)"
-
-# ---------------- flow ----------------
-# The sequencer through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) into build/flow/, timed
-# at the slow and fast corners with a 5% derate; prints drc_violations, antenna_violations and
-# the four slacks (scripts/flow.sh). Four cores.
-.PHONY: flow
-flow: $(SEQ_SYN)
-	@NUM_CORES=4 bash scripts/flow.sh
+	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml vmsece --corner tt)"
+	python3 scripts/plots.py build/signoff/vmsece.sim.sece/spec/sece/tt docs/img/sece_tt.png \
+	  "sece, Voc 1.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml sece --corner tt)"
