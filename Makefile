@@ -97,3 +97,11 @@ plots:
 	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml vmsece --corner tt)"
 	python3 scripts/plots.py build/signoff/vmsece.sim.sece/spec/sece/tt docs/img/sece_tt.png \
 	  "sece, Voc 1.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml sece --corner tt)"
+
+# ---------------- flow ----------------
+# The sequencer through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) into build/flow/, timed
+# at the slow and fast corners with a 5% derate; prints drc_violations, antenna_violations and
+# the four slacks (scripts/flow.sh). Four cores.
+.PHONY: flow
+flow: $(SEQ_SYN)
+	@NUM_CORES=4 bash scripts/flow.sh
