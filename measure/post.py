@@ -13,7 +13,7 @@ import os
 import sys
 
 from . import harvest, timing
-from .waves import MeasureError, crossings, read_table, value_at
+from .waves import MeasureError, crossings, mean, read_table, value_at
 
 CP = 18e-9
 FP = 250.0
@@ -25,7 +25,6 @@ def harvest_figures(tab):
     t = tab.t
     voc = tab["v(m_voc)"][0]
     tbeam = tab["v(m_tbeam)"][0]
-    vdd = tab["v(m_vdd)"][0]
     vddl = tab["v(m_vddl)"][0]
     t1 = tbeam + 3 * PERIOD / 4
     t2 = t1 + PERIOD
@@ -63,8 +62,8 @@ def harvest_figures(tab):
     out["extractions_total"] = len(crossings(t, zen, vddl / 2, "rise"))
     # supply currents, averaged over the window (the probe's current is negative when the
     # source delivers)
-    out["ichip_ua"] = -1e6 * _mean(t, tab["i(vchip)"], t1, t2)
-    out["iddl_ua"] = -1e6 * _mean(t, tab["i(vddls)"], t1, t2)
+    out["ichip_ua"] = -1e6 * mean(t, tab["i(vchip)"], t1, t2)
+    out["iddl_ua"] = -1e6 * mean(t, tab["i(vddls)"], t1, t2)
     return out
 
 
@@ -113,17 +112,12 @@ def pd_figures(tab):
         raise MeasureError("the run ends too soon after PD to be settled")
     zen = tab["v(xdut.zen)"]
     return {
-        "ichip_na": -1e9 * _mean(t, tab["i(vchip)"], a, b),
-        "ilogic_na": -1e9 * _mean(t, tab["i(vddls)"], a, b),
-        "istore_na": 1e9 * _mean(t, tab["i(vstp)"], a, b),
+        "ichip_na": -1e9 * mean(t, tab["i(vchip)"], a, b),
+        "ilogic_na": -1e9 * mean(t, tab["i(vddls)"], a, b),
+        "istore_na": 1e9 * mean(t, tab["i(vstp)"], a, b),
         "extractions_after_pd": len(crossings(t, zen, vddl / 2, "rise", t_pd, b)),
         "armed_end": 1 if value_at(t, tab["v(armed)"], b) > vddl / 2 else 0,
     }
-
-
-def _mean(t, y, a, b):
-    from .waves import mean
-    return mean(t, y, a, b)
 
 
 def main(argv):
