@@ -24,7 +24,18 @@ IPRE_CP VN VP PWL(0 0 {tpre} 0 {tpre+1u} {cp*vpre/50u} {tpre+50u} {cp*vpre/50u} 
 .tran 1u 0.8m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
+* the run ends 5 us after the extraction (ZEN's fall): the figure needs no more, and the CLK
+* period that clears the NVC latches afterwards costs ~10 % of the run. Without an extraction
+* the run goes on to 0.8 ms and the post finds none.
+stop when v(xdut.zen) > 0.6
 run
+delete all
+stop when v(xdut.zen) < 0.6
+resume
+let tend = time[length(time)-1] + 5u
+delete all
+stop when time > $&tend
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata harvest.txt v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
