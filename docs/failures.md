@@ -100,6 +100,17 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   gear with reltol 2e-4, abstol 1e-15, chgtol 1e-16 (reltol 1e-4 failed at CMPEN's rise,
   default abstol at the first VM conduction), a kit buffer in transistors on every flag input
   of the logic, 10 fF on every logic output net, 500 ps dac_bridge edges.
+- **CI did not finish in its 2 hours** (the whole run had taken 53 min in a session). Cause: the
+  ss_cold whole-circuit runs took 2.5x as long as tt (one 1.2 ms run: 279 s against 138 s, of
+  which 120 s factoring against 12 s): at 0 C the nA branches give pivots below the sparse
+  solver's default pivtol (1e-13), so it reordered the matrix and the fill-in grew ~10x; under
+  a full machine those runs passed 40 min and were stopped. Fix: `pivtol=1e-15` in the fixture
+  (same time points, factoring 14 s). Tried and dropped: looser tolerances (chgtol 1e-14,
+  abstol 1e-12, vntol 1e-5) halve the zcd run but 10 of 12 mismatch runs stopped ("timestep
+  too small" with a NaN at VN, at CMPEN's rise, at the first VM conduction); trtol and itl4
+  change nothing (the steps are not truncation-limited); KLU stops at CMPEN's rise at tt
+  (trouble in the zcd's rppd branch); a tanh CLK without breakpoints costs more points than
+  the PULSE's 20 ns edges; faster supply ramps save ~10 % of the start-up only.
 - **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
   made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
   straight into its bridge; an 8 ms run takes ~5.7 min.
