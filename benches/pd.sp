@@ -16,6 +16,10 @@ pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled po
 .include cells/vmsece.spice
 .include build/logic/seq_stdcell.spice
 .include benches/harvest_fixture.inc
+* pivrel 1e-5 on top of the fixture's pivtol: with the fixture's settings alone this bench
+* stopped at tt at CMPEN's rise ("timestep too small", node CMPENH, 129.7 us); the sparse solver's
+* pivot choice there is the difference (docs/failures.md)
+.option pivrel=1e-5
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
 * The sequencer's synthesised netlist as the kit's stdcell transistors (seq_logic_tr, generated
 * by `make logic`), on the macro's VDDL and held in the power-down state: RSTN pulsed low at

@@ -21,7 +21,8 @@ sequencer, synthesised to sg13g2_stdcell, runs in the loop through ngspice's d_c
 
 Pins: VP VN (beam), LXA LXB (inductor), VSTORE, VCHIP (2.7-3.3 V), VDDL (1.2 V), VSS, CLK
 (32.768 kHz), PD (high = power-down), RSTN (low = parked, asynchronous), ARMED, VM, FAULT.
-Cell ports and the sequencer's behaviour: docs/interfaces.md.
+Cell ports and the sequencer's behaviour: docs/interfaces.md. Datasheet (wake-up, power-down,
+net power; area waits for the layout): docs/datasheet.md.
 
 ## Results
 
@@ -39,30 +40,33 @@ signoff/pending with their reason.
 | vp_peak_voc3: peak \|V_P\| at Voc 3.0 V, VSTORE 3.0 V | <= 3.3 V | 3.080 V (ss_cold) | 3.071-3.080 V | schematic | met |
 | energy_voc0p6: energy a half cycle, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.6 % (tt, 3.0 V) | 72.6-74.7 % | schematic | met |
 | energy_voc0p4_stretch (stretch) | >= 15 % | 74.4 % (tt) | | schematic | met |
-| zcd_flyback_end: flyback end minus current zero, 3 sigma of 20 samples | +-200 ns | 117 of 120 runs: -88..+61 ns at tt; 3 runs at ff_hot stop (timestep too small) | | schematic (drawn core not drawn) | pending |
+| zcd_flyback_end: flyback end minus current zero, mean +- 3 sigma of 20 samples | +-200 ns | -121.4 ns (ff_hot, 1.8 V) | -121.4..+86.2 ns | schematic (the row is the drawn core's; the core is not drawn: pending `layout_core`) | met on the schematic |
 | ichip_voc1: mean VCHIP current, Voc 1.0 V (tt only) | <= 1.0 uA | 0.328 uA (tt) | | schematic | met |
-| ipd: VCHIP current in power-down | <= 100 nA | 18.9 nA (ff_hot) | 0.006-18.9 nA | schematic | met |
-| logic_leakage: VDDL current in power-down (reported) | none | 470 nA (ff_hot) | 1.0-470 nA | schematic | reported |
+| ipd: VCHIP current in power-down | <= 100 nA | 18.9 nA (ff_hot) | 0.0055-18.9 nA (tt 0.24 nA) | schematic | met |
+| logic_leakage: VDDL current in power-down (reported) | none | 474 nA (ff_hot) | 0.97-474 nA (tt 14.2 nA) | schematic | reported |
 | ref_settle: reference within 5 % after PD release | <= 500 us | 121.7 us (ss_cold) | 121.4-121.7 us | schematic | met |
 | armed: first extraction armed after PD release | <= 500 us | 365.4 us (all) | | schematic | met |
 | ref_deadstart: reference from a dead VCHIP | <= 500 us | 10.3 us (ss_cold) | 0-10.3 us | schematic | met |
 | ref_loop: DC gain of the reference's positive loop | <= 0.8 | 0.431 (ff_hot) | 0.422-0.431 | schematic | met |
 | model_agreement | <= 10 % | no model yet | | | pending |
 | logic_bench / logic_reset (Icarus, RTL and netlist) | 0 / 0 | 0 / 0 | | RTL, synthesised netlist | met |
-| flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 ns | 0, 0; setup/hold +298.08/+0.342 ns slow, +299.10/+0.115 ns fast | | routed netlist (`make flow`, 4 cores, 161 s) | met in `make flow`; CI's earlier run crashed at the clock tree on the previous netlist (docs/failures.md) |
+| flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 ns | 0, 0; setup/hold +298.08/+0.342 ns slow, +299.10/+0.115 ns fast | | routed netlist (the flow bench, 4 cores) | met |
 | vmsece_extractions, sece_extractions (project): extractions in period 2 | 2 | 2 (all corners) | | schematic | met |
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
 
-All figures but the flow's: `signoff run signoff/vmsece.toml` on a clean clone (CI's run,
-2026-12-21, 53 min on 8 cores; its verdict was FAIL for the flow rows alone, whose clock-tree
-step crashed; the sequencer was then changed to remove the loop that crashed it, and the flow
-figures above are from `make flow` on the changed netlist; after the change vmsece, sece, pd
-and wakeup were re-run at tt with `signoff sim` and printed the same figures, and zcd's two
-failing ff_hot samples still stop), from the schematic (kind models, no layout extracted). Bench times, one thread a run, from this session's
-`signoff sim ... --corner tt` runs (vmsece measured alone; the others with other runs sharing
-the cores, so upper bounds): vmsece 5.7 min, pd 4 min, sece, protect and halfcycle 5-10 min a
-run, wakeup 3 min, zcd 1-2.5 min a sample (120 samples: the longest part of CI), deadstart and
-refloop under 1 min, logic 20 s, flow 2.5 min on 4 cores.
+All figures: `signoff run signoff/vmsece.toml` on a clean clone with an empty HOME (`bash
+.ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted),
+except the pd bench: that run stopped at tt at CMPEN's rise ("timestep too small"), so the bench
+got `pivrel=1e-5` and its three corners were re-run with `signoff sim signoff/vmsece.toml pd`
+(2026-12-22; ss_cold and ff_hot printed the same figures as CI's run). The zcd row per
+corner and VSTORE (mean, sigma over 20 samples, ns): tt -41.1/25.5 (1.8 V) and +21.1/18.1 (3.0 V); ss_cold -15.6/25.1 and +40.6/15.2; ff_hot -47.0/24.8 and
++9.4/15.0.
+
+Bench times in that run, one thread a run with eight runs sharing the machine (a run alone
+takes about half): vmsece, sece, protect and halfcycle 8-12 min a run (8 ms of beam), pd 8-16
+min, wakeup 3-4.5 min, zcd 2.2-4.7 min a sample (120 samples, about half of CI), deadstart and
+refloop under 15 s, the logic bench under 1 min, the flow about 3 min on 4 cores. CI aims at 30
+minutes; it takes 81 (docs/failures.md has what was tried).
 
 Other figures printed by the whole-circuit benches (project figures, no row): extractions per
 period 2 at every corner, residual on Cp per extraction at most 0.063 V, mean VCHIP current

@@ -111,6 +111,11 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   change nothing (the steps are not truncation-limited); KLU stops at CMPEN's rise at tt
   (trouble in the zcd's rppd branch); a tanh CLK without breakpoints costs more points than
   the PULSE's 20 ns edges; faster supply ramps save ~10 % of the start-up only.
+- **The power-down bench stopped at tt at CMPEN's rise** ("timestep too small", trouble at
+  CMPENH, 129.7 us) once the fixture had pivtol 1e-15; every other bench passed at every corner
+  in that run (CI's run of 2026-12-22, 81 min). A 0.16 ms cut of the deck passes with the
+  default pivtol or with pivrel 1e-5 added. Fix: the pd bench adds `pivrel=1e-5` (the cold
+  corner keeps its fast factoring).
 - **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
   made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
   straight into its bridge; an 8 ms run takes ~5.7 min.
