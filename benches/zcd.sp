@@ -25,8 +25,9 @@ IPRE_CP VN VP PWL(0 0 {tpre} 0 {tpre+1u} {cp*vpre/50u} {tpre+50u} {cp*vpre/50u} 
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 * the run ends 5 us after the extraction (ZEN's fall): the figure needs no more, and the CLK
-* period that clears the NVC latches afterwards costs ~10 % of the run. Without an extraction
-* the run goes on to 0.8 ms and the post finds none.
+* period that clears the NVC latches afterwards costs ~14 % of the time points (12.5 k against
+* 14.6 k at tt). 0.6 V lies between 0.45 and 0.55 VDDL at every corner (VDDL 1.08-1.32 V).
+* Without an extraction the run goes on to 0.8 ms and the post finds none.
 stop when v(xdut.zen) > 0.6
 run
 delete all

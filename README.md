@@ -55,12 +55,14 @@ signoff/pending with their reason.
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
 
 All figures: `signoff run signoff/vmsece.toml` on a clean clone with an empty HOME (`bash
-.ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted),
-except the pd bench: that run stopped at tt at CMPEN's rise ("timestep too small"), so the bench
-got `pivrel=1e-5` and its three corners were re-run with `signoff sim signoff/vmsece.toml pd`
-(2026-12-22; ss_cold and ff_hot printed the same figures as CI's run). The zcd row per
-corner and VSTORE (mean, sigma over 20 samples, ns): tt -41.1/25.5 (1.8 V) and +21.1/18.1 (3.0 V); ss_cold -15.6/25.1 and +40.6/15.2; ff_hot -47.0/24.8 and
-+9.4/15.0.
+.ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted).
+That run's last line was `SIGNOFF FAIL`: the pd bench stopped at tt at CMPEN's rise ("timestep
+too small"; every other item passed or stands in signoff/pending). The bench then got
+`pivrel=1e-5` and its three corners were re-run with `signoff sim signoff/vmsece.toml pd`
+(2026-12-22; ss_cold and ff_hot printed the same figures as CI's run); the whole CI was not
+re-run after that change. The zcd row per corner and VSTORE (mean, sigma over 20 samples, ns):
+tt -41.1/25.5 (1.8 V) and +21.1/18.1 (3.0 V); ss_cold -15.6/25.1 and +40.6/15.2; ff_hot
+-47.0/24.8 and +9.4/15.0.
 
 Bench times in that run, one thread a run with eight runs sharing the machine (a run alone
 takes about half): vmsece, sece, protect and halfcycle 8-12 min a run (8 ms of beam), pd 8-16
@@ -69,8 +71,8 @@ refloop under 15 s, the logic bench under 1 min, the flow about 3 min on 4 cores
 minutes; it takes 81 (docs/failures.md has what was tried).
 
 Other figures printed by the whole-circuit benches (project figures, no row): extractions per
-period 2 at every corner, residual on Cp per extraction at most 0.063 V, mean VCHIP current
-0.20-0.59 uA over the corners, max V(LXB) 3.8-4.0 V (the dead time before SWR turns on: open,
+period 2 at every corner, residual on Cp per extraction at most 0.066 V, mean VCHIP current
+0.20-0.59 uA over the corners, max V(LXB) 3.3-4.1 V (the dead time before SWR turns on: open,
 docs/review.md R4), wake-up to ARMED 365 us.
 
 

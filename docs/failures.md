@@ -106,8 +106,11 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   solver's default pivtol (1e-13), so it reordered the matrix and the fill-in grew ~10x; under
   a full machine those runs passed 40 min and were stopped. Fix: `pivtol=1e-15` in the fixture
   (same time points, factoring 14 s). Tried and dropped: looser tolerances (chgtol 1e-14,
-  abstol 1e-12, vntol 1e-5) halve the zcd run but 10 of 12 mismatch runs stopped ("timestep
-  too small" with a NaN at VN, at CMPEN's rise, at the first VM conduction); trtol and itl4
+  abstol 1e-12, vntol 1e-5) halve the zcd run, but of 8 mismatch runs at tt and ff_hot 5
+  stopped with "timestep too small" and 1 gave no flyback end (the 4 ss_cold runs of that try
+  ended before PEAK: a too-short stop time of the try, not the solver); single runs with them
+  stopped with a NaN at VN and at the first VM conduction; chgtol 1e-15 alone stopped one of two
+  ff_hot samples at CMPEN's rise; trtol and itl4
   change nothing (the steps are not truncation-limited); KLU stops at CMPEN's rise at tt
   (trouble in the zcd's rppd branch); a tanh CLK without breakpoints costs more points than
   the PULSE's 20 ns edges; faster supply ramps save ~10 % of the start-up only.
@@ -115,7 +118,9 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   CMPENH, 129.7 us) once the fixture had pivtol 1e-15; every other bench passed at every corner
   in that run (CI's run of 2026-12-22, 81 min). A 0.16 ms cut of the deck passes with the
   default pivtol or with pivrel 1e-5 added. Fix: the pd bench adds `pivrel=1e-5` (the cold
-  corner keeps its fast factoring).
+  corner keeps its fast factoring). It sits in that bench and not in the fixture because only
+  the pd bench was re-run with it (its three corners); the fixture-wide setting needs a whole
+  CI run to check every bench.
 - **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
   made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
   straight into its bridge; an 8 ms run takes ~5.7 min.
