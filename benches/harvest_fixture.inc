@@ -1,7 +1,8 @@
 * Shared fixture of the whole-circuit harvest benches (included after the deck's .params).
 * Parameters the deck sets: voc (V), vstore (V, the store's precharge), tbeam (s, the beam's
 * start, a current zero), tpd (s, PD's step; beyond the run for none), pdinit (PD's level
-* before the step as a share of VDDL: 0 = PD rises at tpd, 1 = PD falls at tpd).
+* before the step as a share of VDDL: 0 = PD rises at tpd, 1 = PD falls at tpd), nclk (CLK
+* periods from 7.6 us, after which CLK stays low: 14 stops it just after ARMED, 1e6 never).
 * Beam: 2 pi fP Cp Voc sin(2 pi fP (t - tbeam)) in parallel with Cp = 18 nF (the bench model).
 * Inductor: 2.2 mH with 17.5 ohm in series (Q = 20 at its 25 kHz resonance with Cp), with a
 * 1 pF board load at each end; VLI is a zero-volt probe of the inductor current (positive from
@@ -36,7 +37,7 @@ VDDLS vddl_src 0 PWL(0 0 10u {vddl})
 RDDL vddl_src VDDL 10
 CDDL VDDL 0 100n
 * 32.768 kHz clock, 20 ns edges, 1 kohm
-VCLK clk_src 0 PULSE(0 {vddl} 7.6u 20n 20n 15.24u 30.518u)
+VCLK clk_src 0 PULSE(0 {vddl} 7.6u 20n 20n 15.24u 30.518u {nclk})
 RCLK clk_src CLK 1k
 * asynchronous reset released at 20 us, once the supplies are up; PD steps at tpd (see pdinit)
 VRST rst_src 0 PWL(0 0 20u 0 20.02u {vddl})

@@ -1,9 +1,9 @@
 pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled power-down
 * The 1.2 V logic supply's current includes the synthesised sequencer as the kit's stdcell
-* transistors (below). PD rises at 2.6 ms, in the VM conduction of the first half cycle; the
+* transistors (below). PD rises at 2.05 ms, in the VM conduction of the first half cycle; the
 * macro must extract once, then park. Figures (post): ichip_na and ilogic_na averaged over
-* [3.2, 3.6] ms, the store's current into the macro, the peak current of the NVC switches.
-.param voc=2.0 vstore=2.5 tbeam=1m tpd=2.6m pdinit=0
+* [2.65, 3.05] ms, the store's current into the macro, the peak current of the NVC switches.
+.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=2.05m pdinit=0 nclk=1e6
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
@@ -13,6 +13,7 @@ pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled po
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice
+.include cells/nclr.spice
 .include cells/vmsece.spice
 .include build/logic/seq_stdcell.spice
 .include benches/harvest_fixture.inc
@@ -51,7 +52,7 @@ CL12 L12 0 2.5f
 CL13 L13 0 2.5f
 CL14 L14 0 2.5f
 CL15 L15 0 2.5f
-.tran 1u 3.6m 0 5u
+.tran 1u 3.05m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 run

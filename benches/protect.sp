@@ -1,7 +1,7 @@
 protect: whole circuit, Voc = 3.0 V, VSTORE = 3.0 V from a SECE start, two beam periods
-* Figures: vp_peak_v = peak |V_P - V_N| over the two periods from the beam start at 1 ms;
+* Figures: vp_peak_v = peak |V_P - V_N| over the two periods from the beam start at 0.45 ms;
 * max V(LXB), min V(LXA), V(LXA) - V(VHI).
-.param voc=3.0 vstore=3.0 tbeam=1m tpd=1 pdinit=0
+.param voc=3.0 vstore=3.0 tbeam=0.45m tpd=1 pdinit=0 nclk=1e6
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
@@ -11,10 +11,11 @@ protect: whole circuit, Voc = 3.0 V, VSTORE = 3.0 V from a SECE start, two beam 
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice
+.include cells/nclr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
-.tran 1u 9m 0 5u
+.tran 1u 8.45m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 run

@@ -1,7 +1,8 @@
-sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 1 ms, second period [4, 8] ms
+sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 0.45 ms, second period [3.45, 7.45] ms, CLK stopped after ARMED
 * Figures: pstore_uw over the second beam period, ichip_ua (mean VCHIP current over it),
-* extractions and FAULTs per period, LX and V_P stress.
-.param voc=1.0 vstore=2.5 tbeam=1m tpd=1 pdinit=0
+* extractions and FAULTs per period, LX and V_P stress. CLK stops just after ARMED: the
+* harvest must go on with no CLK edge (review R14).
+.param voc=1.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 nclk=14
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
@@ -11,10 +12,11 @@ sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 1 ms, se
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice
+.include cells/nclr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
-.tran 1u 8m 0 5u
+.tran 1u 7.45m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 run

@@ -1,7 +1,7 @@
-vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 1 ms, second period [4, 8] ms (VM-SECE)
+vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 0.45 ms, second period [3.45, 7.45] ms (VM-SECE), CLK running
 * Figures: gain = P_STORE / (Cp fP Voc^2) over the second beam period, extractions and
 * FAULTs per period, LX and V_P stress, residual on Cp per extraction, mean VCHIP current.
-.param voc=2.0 vstore=2.5 tbeam=1m tpd=1 pdinit=0
+.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 nclk=1e6
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
@@ -11,10 +11,11 @@ vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 1 ms, second perio
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice
+.include cells/nclr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
-.tran 1u 8m 0 5u
+.tran 1u 7.45m 0 5u
 .control
 save time v(vstore) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
 run

@@ -53,6 +53,8 @@ XLVM VMEN VDDL VHI VSS VMENH VMENB lsup
 XLZEN ZEN VDDL VCHIP VSS ZENH ZENB lsup
 XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB lsup
 XLNR NRST VDDL VCHIP VSS NRSTS NRSTB lsup
+* ---- NVC latches' clear: the logic's NRST, and a pulse at every ZEN fall (no CLK edge needed)
+XNCL NRSTB ZENH VCHIP VSS NRSTH nclr
 XLPA PARK VDDL VCHIP VSS PARKH PARKB lsup
 XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
 XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
@@ -68,12 +70,6 @@ XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
 XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
 XD2 S2H VCHIP VSS G2 drvn ln1=20u
 XD3 S3H VCHIP VSS G3 drvn
-*  NRST's fall (the NVC latches' clear) is delayed ~40 ns by this timing stage. It was added
-*  while NRST fell at EXT2's start, to release the old low terminal only after SW1 was off;
-*  NRST now stays high through EXT2 and falls at a CLK edge in IDLE, where the delay does
-*  nothing useful. Kept as simulated in every run so far; to be removed at the next
-*  re-verification of the whole circuit.
-XDNR NRSTS VCHIP VSS NRSTH drvn lp1=40u
 XDR SRH VHI VSS GR drvp ln1=20u
 * ---- power switches
 XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr

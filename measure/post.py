@@ -5,8 +5,8 @@ bench's figures as `name = value` lines.
 
 The table (harvest.txt in $SIGNOFF_DIR, or the folder given as the second argument) holds the
 run's settings as monitor columns v(m_voc), v(m_vstore), v(m_tbeam), so the figures use the
-values that were simulated. Timeline: the beam starts at a current zero at tbeam (1 ms), its
-current zeros (and the extractions) fall at tbeam + k/(2 fP), so the window [4, 8] ms runs
+values that were simulated. Timeline: the beam starts at a current zero at tbeam (0.45 ms in the benches), its
+current zeros (and the extractions) fall at tbeam + k/(2 fP), so the window [tbeam + 3, tbeam + 7] ms runs
 from one current peak to the next four half cycles later: the run's second beam period.
 """
 import os

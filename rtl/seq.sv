@@ -72,7 +72,7 @@ module seq (
   assign zcs_n  = RSTN & ext1;
   assign tc_n   = RSTN & ext;
   assign vm_n   = RSTN & armed & ~tmo & ~zc_end;      // VM = 0 back in IDLE
-  assign post_n = RSTN & ~clr;                        // stale latches cleared (by clr)
+  assign post_n = RSTN & ~clr & ~(~ext & ~POLP & ~POLN); // stale latches cleared
 
   // ---- wake-up: CMPEN after 4 CLK, ARMED after 12 CLK with BIASOK ----
   always_ff @(posedge CLK or negedge down_n)
@@ -126,15 +126,15 @@ module seq (
       ft  <= ft ^ tc1;
     end
 
-  // ---- after an extraction (post) or with both NVC latches set in IDLE: the latches are
-  // cleared for one CLK period, from the next CLK edge (clr). post is set as EXT2 starts, so
-  // the old low terminal's latch, kept through EXT2, never counts as a charged Cp (no PEAK
-  // trigger, PKRST held, and a PD-forced extraction parks at once). A level handshake
-  // NRST -> POL -> NRST through the analog in ~30 ns ran into lost input events in the d_cosim
-  // model; on CLK the clear is one period long, 30.5 us. post is cleared by clr (or RSTN)
-  // alone: with down_n or tmo in its reset too, its own output reached its reset through
-  // ready and down_n, a loop on which OpenROAD's clock-tree step crashed; after a park or a
-  // time-out it is cleared by the first clr period in IDLE.
+  // ---- stale latches after an extraction (post) ----
+  // post is set as EXT2 starts, so the old low terminal's latch, kept through EXT2, never
+  // counts as a charged Cp (no PEAK trigger, PKRST held, and a PD-forced extraction parks at
+  // once). The analog clears both latches with a pulse as ZEN falls (cell nclr), and post
+  // clears once both POL are seen low outside an extraction, so harvesting needs no CLK edge.
+  // post's reset must not depend on post itself: with down_n or tmo in it, its output reached
+  // its own reset through ready and down_n, a loop on which OpenROAD's clock-tree step crashed.
+  // With both latches set in IDLE (a missed half cycle), or if a clear pulse was lost, clr
+  // takes NRST low for one CLK period from the next CLK edge.
   always_ff @(negedge ZC or negedge post_n)
     if (!post_n) post <= 1'b0;
     else         post <= post | zcs;
@@ -151,9 +151,8 @@ module seq (
   // NRST stays high through EXT1 and EXT2: the old low terminal's NVC switch keeps that
   // terminal at VSS while SW3 takes the inductor current. (Released at EXT2's start, it let the
   // SW1/SW3 overlap pull the floating Cp ~0.2 V below VSS, and the old latch set again at
-  // once.) Back in IDLE, NRST goes low from the next CLK edge for one CLK period (clr, post),
-  // after which only the terminal below VSS, the next half cycle's low one, sets its latch
-  // again. The same rule answers a missed half cycle (both set by the beam in IDLE).
+  // once.) The clear pulse at ZEN's fall releases it, after which only the terminal below VSS,
+  // the next half cycle's low one, sets its latch again.
   logic e2;
   assign e2 = ext2 & ~ext1;
 

@@ -8,6 +8,7 @@
 //               low_p is the terminal below VSS now, whose latch sets again 100 ns after NRST
 //               rises; EXT2's start (SW1/SW3 overlap) puts the other terminal below VSS and sets
 //               its latch, so an extraction ends with both set; rest() is the beam at rest
+//   nclr:       ZEN falling clears both latches for 400 ns (clr_pulse = 0: the pulse is lost)
 //   pkd:        PEAK is held low while PKRST is high
 //   vmdiode:    VMON follows the beam's request while VMEN is high, falls 50 ns after VMEN
 //   zcd:        ZC = 0 while ZEN is low; in EXT1 high 200 ns after ZEN, low a quarter period
@@ -45,21 +46,27 @@ module tb_seq;
   // low_p: which terminal is below VSS now (1 = VP, 0 = VN, -1 = neither); after a clear, its
   // latch sets again as soon as NRST is high
   int low_p = -1;
-  always @(negedge NRST) begin
-    #100;
-    if (!NRST) begin POLP = 1'b0; POLN = 1'b0; end
+  bit clr_pulse = 1'b1, pulse = 1'b0;
+  wire nrst_a = NRST & ~pulse;             // the latches' reset as the analog sees it
+  always @(negedge ZEN) if (clr_pulse) begin
+    #20 pulse = 1'b1;
+    #400 pulse = 1'b0;
   end
-  always @(posedge NRST) begin
+  always @(negedge nrst_a) begin
     #100;
-    if (NRST && low_p == 1) POLP = 1'b1;
-    if (NRST && low_p == 0) POLN = 1'b1;
+    if (!nrst_a) begin POLP = 1'b0; POLN = 1'b0; end
+  end
+  always @(posedge nrst_a) begin
+    #100;
+    if (nrst_a && low_p == 1) POLP = 1'b1;
+    if (nrst_a && low_p == 0) POLN = 1'b1;
   end
   // EXT2's start: the SW1/SW3 overlap pulls the old high terminal (the next low one) below VSS
   always @(posedge SWR) begin
     #30;
     if (SW3) begin
       low_p = POLP ? 0 : 1;
-      if (NRST) begin if (low_p == 1) POLP = 1'b1; else POLN = 1'b1; end
+      if (nrst_a) begin if (low_p == 1) POLP = 1'b1; else POLN = 1'b1; end
     end
   end
 
@@ -87,7 +94,7 @@ module tb_seq;
   // the beam sets one NVC latch (its drain dipped below VSS); ignored while NRST is low
   task automatic beam(input bit p);
     low_p = p;
-    if (NRST) begin if (p) POLP = 1'b1; else POLN = 1'b1; end
+    if (nrst_a) begin if (p) POLP = 1'b1; else POLN = 1'b1; end
   endtask
 
   // the beam at rest: no terminal below VSS; the latches keep their state until NRST clears them
@@ -158,8 +165,7 @@ module tb_seq;
     #500 chk({tag, ": EXT2 holds, NVC kept"}, e2);
     wait (ZC === 1'b1);
     #1 chk({tag, ": IDLE on ZC high, both POL, PKRST high"}, "11 1 0 1 1 0 00 110 1 0 0");
-    clks(1); chk({tag, ": both POL: NRST low from the next CLK"}, "11 1 0 1 0 0 00 110 1 0 0");
-    clks(1); #300 chk({tag, ": new low terminal's latch only"}, IDLE_C);
+    #1000 chk({tag, ": clear pulse, new low terminal's latch only, no CLK"}, IDLE_C);
   endtask
 
   initial begin
@@ -194,6 +200,27 @@ module tb_seq;
     #2 extraction("VM", "10", 1'b1);
     chk("VM: VM cleared in IDLE", IDLE_C);   // POLP: the new low terminal's latch
 
+    // ---- CLK stopped after ARMED: two extractions, cleared by the pulse alone ----
+    clk_on = 1'b0;
+    #20000 peak();
+    extraction("no CLK 1", "01", 1'b0);
+    #20000 peak();
+    extraction("no CLK 2", "10", 1'b0);
+    clk_on = 1'b1;
+    clks(1); chk("no CLK: CLK back, nothing to clear", IDLE_C);
+
+    // ---- a lost clear pulse: the next CLK edge clears the stale latches ----
+    clr_pulse = 1'b0;
+    #20000 peak();
+    #1 chk("lost pulse: EXT1", "11 0 1 0 1 0 01 100 1 0 0");
+    wait (ZC === 1'b1); wait (ZC === 1'b0); wait (ZC === 1'b1);
+    #1000 chk("lost pulse: both POL, PKRST held", "11 1 0 1 1 0 00 110 1 0 0");
+    clks(1); chk("lost pulse: NRST low from the next CLK", "11 1 0 1 0 0 00 110 1 0 0");
+    clks(1); #300 chk("lost pulse: new low terminal's latch only", IDLE_C);
+    clr_pulse = 1'b1;
+    #20000 peak();
+    extraction("after the lost pulse", "10", 1'b0);   // leaves POLP set, as after the VM case
+
     // ---- ZC high before EXT1 is not "seen in EXT1": its fall must not start EXT2 ----
     #5000 beam(1);                   // VP low: its latch is already set since the VM extraction
     ZC = 1'b1;                       // out of contract: ZC high while ZEN is low
@@ -207,8 +234,7 @@ module tb_seq;
     #1 chk("ZC seen: EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     wait (ZC === 1'b1);
     #1 chk("ZC seen: back in IDLE, both POL", "11 1 0 1 1 0 00 110 1 0 0");
-    clks(1); chk("ZC seen: both POL: NRST low from the next CLK", "11 1 0 1 0 0 00 110 1 0 0");
-    clks(1); #300;
+    #1000 chk("ZC seen: clear pulse, new low terminal's latch", IDLE_C);
 
     // ---- time-out in EXT1: the zcd never answers ----
     // POLN is left set by the last extraction; VP low before any PEAK is a missed half cycle:
@@ -244,9 +270,10 @@ module tb_seq;
     #1 chk("time-out EXT2: in EXT2", "11 0 1 1 1 0 00 011 1 0 0");
     clks(2); chk("time-out EXT2: IDLE, NRST low, FAULT", "11 1 0 1 0 0 00 110 1 0 1");
     zc_ext2 = 1'b1;
-    // EXT2 had started, so the latches count as stale (post) until a clr period clears them
-    clks(1); chk("time-out EXT2: stale latches, NRST low one more CLK", "11 1 0 1 0 0 00 110 1 0 1");
-    clks(1); chk("time-out EXT2: NRST back", "11 1 0 1 1 0 00 110 1 0 1");
+    // EXT2 had started (post), but the time-out's NRST period cleared both latches: no second
+    // clear period follows
+    clks(1); chk("time-out EXT2: NRST back after one CLK", "11 1 0 1 1 0 00 110 1 0 1");
+    #300 chk("time-out EXT2: VN below VSS sets POLN", "11 1 0 0 1 0 00 110 1 0 1");
 
     // ---- both POL high in IDLE: a missed half cycle ----
     #3000 beam(1); beam(0);
