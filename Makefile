@@ -9,6 +9,8 @@
 #   make logic        the sequencer: synthesis, Liberty cell models, Verilator .so, stdcell netlist
 #   make logic-test   Icarus self-check and reset test on the RTL and on the netlist;
 #                     prints "failures = N" and "x_outputs = N" (sums of the four runs)
+#   make layout       the drawn core from the kit's PCells (build/layout/core.gds)
+#   make layout-png   redraws docs/img/core_layout.png from that GDS
 #   make clean        removes what these targets built
 
 SHELL      := /bin/bash
@@ -16,6 +18,8 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 # Yosys's abc hangs where TMPDIR is long and TERM unset.
 export TMPDIR := /tmp
+# a Python with the klayout module
+PYTHON_EXE ?= python3
 
 LOGIC      := build/logic
 SEQ_SYN    := $(LOGIC)/seq_syn.v
@@ -73,22 +77,34 @@ logic-test: $(LOGIC_NET)
 	echo "failures = $$f"; \
 	echo "x_outputs = $$x"
 
+# ---------------- layout ----------------
+CORE_GDS := build/layout/core.gds
+
+.PHONY: layout layout-png
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py cells/core.spice
+	$(PYTHON_EXE) layout/core.py $@
+
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) layout/core_png.py $(CORE_GDS) docs/img/core_layout.png
+
 # ---------------- clean ----------------
 clean:
-	rm -rf $(LOGIC) build/flow build/signoff
+	rm -rf $(LOGIC) build/flow build/signoff build/layout build/extracted
 
 # ---------------- the main job, the tests, the plots ----------------
 CONFIGS := $(filter-out %.limits.toml,$(shell git ls-files 'signoff/*.toml' 2>/dev/null || ls signoff/*.toml))
 SIM_RUN := build/signoff/vmsece.sim.vmsece/spec/vmsece/tt
 
 .PHONY: sim test unit plots
-sim: logic
+sim: logic layout
 	signoff sim signoff/vmsece.toml vmsece --corner tt
 
 unit:
 	python3 -m pytest -q tests
 
-test: logic unit
+test: logic layout unit
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
