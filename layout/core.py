@@ -35,19 +35,22 @@ VIA = 190
 STUB = 210            # Metal1 stub, wide enough to land a Via1
 BAR_TOP = -180        # gate poly bar, under the Activ
 BAR_BOTTOM = -550
-FOOT = 900            # Activ bottom to the first track
+FOOT = 800            # Activ bottom to the first track
 TRACK = 240
 PITCH = 500
 TRACK_GAP = 700       # between two intervals on one track
-MARGIN = 900          # last track to the next row
+MARGIN = 700          # last track to the next row
 GAP_MOS = 500
 GAP_TAP = 700
 GAP_SEGMENT = 1000
 GAP_WELL = 3100       # Activ to Activ across wells of different nets: 1.8 um of PWell
 WELL_OVER = 620
-TAP_W = 600
-RING_GAP = 700
+TAP_W = 450
+RING_GAP = 500
 RING = RING_GAP + TAP_W
+
+# high-impedance nets, which get their wires away from the others
+QUIET = set()
 
 
 def um(value):
@@ -378,29 +381,40 @@ def clearance(upper, lower):
 
 # ROUTING
 def assign_tracks(intervals):
-    ends, assigned = [], {}
+    # A quiet net has a track of its own with an empty track on each side.
+    ends, assigned, alone = [], {}, set()
     for net, (left, right) in sorted(intervals.items(), key=lambda item: item[1]):
         for index, end in enumerate(ends):
-            if left >= end + TRACK_GAP:
+            if net not in QUIET and index not in alone and left >= end + TRACK_GAP:
                 ends[index] = right
                 assigned[net] = index
                 break
         else:
             ends.append(right)
             assigned[net] = len(ends) - 1
-    return assigned, len(ends)
+            if net in QUIET:
+                alone.add(len(ends) - 1)
+    offsets, level = [], 0
+    for index in range(len(ends)):
+        if index in alone and index > 0:
+            level += PITCH
+        offsets.append(level)
+        level += 2 * PITCH if index in alone else PITCH
+    return assigned, offsets
 
 
 def choose_trunks(spans, wanted):
+    # a quiet net's trunk keeps the columns beside it free
     columns, trunks = {}, {}
     for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
         low, high = spans[net]
         base = int(round(wanted[net] / PITCH))
+        reach = (-1, 0, 1) if net in QUIET else (0,)
         for step in itertools.count():
             column = base + (step + 1) // 2 * (1 if step % 2 else -1)
-            taken = columns.setdefault(column, [])
-            if all(high < a or low > b for a, b in taken):
-                taken.append((low, high))
+            if all(high < a or low > b for side in reach for a, b in columns.get(column + side, [])):
+                for side in reach:
+                    columns.setdefault(column + side, []).append((low, high))
                 trunks[net] = column * PITCH
                 break
     return trunks
@@ -442,11 +456,11 @@ def route(canvas, rows, ports):
     for index, row in enumerate(rows):
         row.locate(y - row.height)
         first = row.y - row.foot()
-        count = plans[index][2]
-        levels.append([first - i * PITCH for i in range(count)])
+        offsets = plans[index][2]
+        levels.append([first - offset for offset in offsets])
         if index + 1 < len(rows):
             lower = rows[index + 1]
-            last = first - max(count - 1, 0) * PITCH
+            last = first - (offsets[-1] if offsets else 0)
             y = min(last - MARGIN - (RING if lower.ring else 0),
                     row.y - row.below() - clearance(row, lower) - lower.above())
         row.draw(canvas)
@@ -531,6 +545,7 @@ def build_rows(canvas, devices, prefix, table):
                     kind = Mos if model.startswith("sg13_hv") else Resistor
                     elements.append(kind(canvas, model, nets, params))
             built.append(Segment(elements, ring))
+            built[-1].tag = f"{prefix}{len(rows)}"
         rows.append(built)
     return rows
 
@@ -556,28 +571,31 @@ def bias_rows(canvas, devices):
 
 
 def zcd_rows(canvas, devices):
+    QUIET.update({"XZ.A", "XZ.B", "XZ.D1"})
     # input units (XM1, 10) and reference units (XM2, 12) alternate, B A B ... B, in two equal
-    # rows, so that both centroids fall on the middle of the array
+    # halves side by side, so that both centroids fall on the middle of the array
     array = []
     for half in range(2):
         units = [("dummy", "XM1_1", "VSS")]
         units += [f"XM2_{half * 6 + i // 2 + 1}" if i % 2 == 0 else f"XM1_{half * 5 + i // 2 + 1}"
                   for i in range(11)]
-        array.append([("VSS", units + [("dummy", "XM1_1", "VSS")])])
+        array.append(("VSS", units + [("dummy", "XM1_1", "VSS")]))
     table = [
-        [("VCHIP", [("dummy", "XP1", "VCHIP"), "XP3", "XP1", "XPB", "XP2", ("dummy", "XP1", "VCHIP")])],
-        [(None, [("tap", "VCHIP", 1), "XPU", "XIZ.XP", "XI1.XP", "XN1.XPA", "XN1.XPB", ("tap", "VCHIP", 1)]),
+        [("VCHIP", [("dummy", "XP1", "VCHIP"), "XP2", "XPB", "XP1", "XP3", ("dummy", "XP1", "VCHIP")]),
+         (None, [("tap", "VSS", 8), "XM1C", "XM3", "XBD", "XI1.XN", "XN1.XNA", "XN1.XNB", "XIZ.XN", "XO.XN", "XSW",
+                 ("tap", "VSS", 8)]),
+         (None, [("tap", "VCHIP", 1), "XI1.XP", "XN1.XPA", "XN1.XPB", "XIZ.XP", "XPU", ("tap", "VCHIP", 1)]),
          (None, [("tap", "VDDL", 4), "XO.XP"])],
-        *array,
-        [(None, [("tap", "VSS", 8), ("bent", "XRB1", 5), ("bent", "XRB2", 5), ("tap", "VSS", 8), "XM2C", "XM1C", "XCL2", "XCL1",
-                 ("tap", "VSS", 8)])],
-        [(None, [("tap", "VSS", 2), "XSW", "XVCD", "XM3", "XBD", "XIZ.XN", "XI1.XN", "XN1.XNA", "XN1.XNB",
-                 "XO.XN", ("tap", "VSS", 2), "XROS", ("tap", "VSS", 2)])],
+        array,
+        [(None, [("tap", "VSS", 8), "XM2C", "XCL2", "XCL1", "XVCD", ("tap", "VSS", 8)]),
+         (None, [("tap", "VSS", 8), ("bent", "XRB1", 5), ("bent", "XRB2", 5), ("tap", "VSS", 8), "XROS",
+                 ("tap", "VSS", 2)])],
     ]
     return build_rows(canvas, devices, "XZ.", table)
 
 
 def pkd_rows(canvas, devices):
+    QUIET.add("XP.VT")
     # comparator inputs on a 3 x 3 grid, C2 C1 C2 / C1 C2 C1 / C2 C1 C2, one ring a row
     grid = [["XC2A", "XC1A", "XC2B"], ["XC1B", "XC2C", "XC1C"], ["XC2D", "XC1D", "XC2E"]]
     table = [
@@ -598,22 +616,24 @@ def pkd_rows(canvas, devices):
 
 
 # FLOORPLAN
-# The parts' rows are packed into rows of the core, tallest first, each into the first core
-# row that still has room for it (first fit by decreasing height).
-WIDTH = int(os.environ.get('CORE_WIDTH', 100000))
+# Each part's rows share rows of the core, each in the first one that still has room for it,
+# among the part's own and the last of the part before, so that every part stays in one place.
+WIDTH = int(os.environ.get("CORE_WIDTH", 90000))
 
 
-def pack(rows):
-    shelves = []
-    for segments in sorted(rows, key=lambda r: -max(s.height for s in r)):
-        width = Row(segments).width
-        for shelf in shelves:
-            if shelf[0] + GAP_WELL + width <= WIDTH:
-                shelf[0] += GAP_WELL + width
-                shelf[1].extend(segments)
-                break
-        else:
-            shelves.append([width, list(segments)])
+def pack(parts):
+    shelves, start = [], 0
+    for rows in parts:
+        for segments in rows:
+            width = Row(segments).width
+            for shelf in shelves[start:]:
+                if shelf[0] + GAP_WELL + width <= WIDTH:
+                    shelf[0] += GAP_WELL + width
+                    shelf[1].extend(segments)
+                    break
+            else:
+                shelves.append([width, list(segments)])
+        start = len(shelves) - 1
     return [Row(segments) for _, segments in shelves]
 
 
@@ -625,8 +645,8 @@ def main(netlist, out):
     instances = {item[0] for item in subckts["core"]["items"]}
     canvas = Canvas()
 
-    parts = [("XB", bias_rows), ("XZ", zcd_rows), ("XP", pkd_rows)]
-    rows = pack([row for prefix, part in parts if prefix in instances for row in part(canvas, devices)])
+    parts = [("XZ", zcd_rows), ("XB", bias_rows), ("XP", pkd_rows)]
+    rows = pack([part(canvas, devices) for prefix, part in parts if prefix in instances])
     capacitors = [n for n in devices if devices[n][0] == "cap_cmim"]
     held = {n: devices.pop(n) for n in capacitors}
     if devices:
