@@ -2,8 +2,8 @@
 
 VM-SECE piezoelectric harvester macro on IHP SG13G2: one beam (Cp = 18 nF, fP = 250 Hz) into a
 47 uF store through an off-chip 2.2 mH inductor. Every figure below names its run and its view.
-No block is drawn yet, so every figure is from the **schematic** (estimated wire loads, junction
-areas on every device); there is no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
+Every figure is from the **schematic** (estimated wire loads, junction areas on every device)
+except the area, which is the drawn core's (**extracted layout**); there is no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
 0 C, resistors and capacitors wcs), ff_hot (ff, 3.3 V, 70 C, bcs); VDDL 1.2 V +-10 % with them.
 
 Run for every figure unless said: `signoff run signoff/vmsece.toml` (CI's run, `bash .ci/run` on
@@ -78,5 +78,14 @@ clocked current is not in it; bench pd gives its static part.
 
 ## Area
 
-Not drawn yet: the drawn core and its area stand in signoff/pending (`layout_core`, and
-`datasheet` for this line).
+Only the core is drawn: core_pkd, core_zcd and core_bias, by layout/core.py from the kit's
+PCells (picture: docs/img/core_layout.png). The other blocks have no layout yet, so the
+macro's area is not known.
+
+| figure | value | view |
+|---|---|---|
+| core, bounding box | 15790 um^2 (90.2 x 175.0 um) | extracted layout |
+| wiring capacitance of the core (figure core.wiring_fF) | 1003 fF | extracted layout |
+
+Run: `signoff run signoff/core.toml` (figure core.area_um2; DRC, LVS and the core's zcd_lead
+row passed at all three corners), 2026-12-22.

@@ -136,3 +136,23 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   charges the store to its precharge in the first 5 us.
 - **`{vddl}` in a `.control` block is not substituted, and `let x = a > b` is an output
   redirect.** Fix: thresholds from `mean(v(vddl))`; comparisons with `gt`.
+
+## Layout (the drawn core)
+- **LXA shorted to VSS and CMPEN to VCHIP in the first extraction.** The channel under a row was
+  sized for its tracks alone, so its lowest tracks ran through the top of the guard ring of the
+  row below. Fix: the gap to the next row counts that row's ring.
+- **Guard rings failed LU.d and LU.d1 (tie Activ more than 6 um beyond its last contact).** The
+  ring's bottom side has no Metal1, because the stubs of its row cross it. Fix: single contacts
+  under short Metal1 islands in the gaps between stubs, at most 3 um apart.
+- **Rows of 45-70 um with a tap at each end failed LU.a and LU.b (20 um to a tie).** Fix: a tap
+  in the middle of the row, or a ring around it (the pkd's loads).
+- **pSD.b between neighbouring PMOS (0.14 um of gap between the PCells' own pSD).** Fix: one pSD
+  over each run of PMOS in a segment.
+- **The zcd's ZC came ~45 ns later on the extracted core than on the schematic** (core_zcd at
+  tt: -1 / +51 ns against -51 / +11 ns at VSTORE 1.8 / 3.0 V). Wiring capacitance on the
+  comparison nodes: A (the high-impedance node, 19 fF) and B (charged by 4 uA, 25 fF), 8 fF of
+  it between the two, from tracks and trunks running side by side for tens of um. Removing A's
+  wiring alone moved ZC by 49 ns, B's by 39 ns. Fix: the second stage (XM1C, XM3, XBD and the
+  inverter) sits beside the mirror in one row, so A and B stay in one channel, and A, B, D1 and
+  the pkd's VT are quiet nets whose tracks and trunks keep a free track and column on each
+  side. A now carries 8 fF and B 12 fF, and ZC comes at -42 / +17 ns.
