@@ -143,14 +143,15 @@ class Element:
 class Mos(Element):
     def __init__(self, canvas, model, nets, params):
         kind = "pmosHV" if "pmos" in model else "nmosHV"
-        self.cell = canvas.pcell(kind, {"w": params["w"], "l": params["l"], "ng": params.get("ng", "1")})
+        shape = {"w": params["w"], "l": params["l"], "ng": params.get("ng", "1")}
+        self.cell = canvas.pcell(kind, shape)
         active = max(canvas.shapes(self.cell, ACTIV), key=lambda b: b.area())
         super().__init__(active.width(), active.height())
         drain, gate, source, bulk = nets
         self.well = bulk if kind == "pmosHV" else None
         self.offset = -active.left
-        self.strips = sorted((b for b in canvas.shapes(self.cell, METAL1) if b.height() == active.height()),
-                             key=lambda b: b.left)
+        strips = [b for b in canvas.shapes(self.cell, METAL1) if b.height() == active.height()]
+        self.strips = sorted(strips, key=lambda b: b.left)
         self.fingers = sorted({(b.left, b.right) for b in canvas.shapes(self.cell, GATPOLY)})
         self.nets = [source if i % 2 == 0 else drain for i in range(len(self.strips))]
         self.gate = gate
@@ -159,12 +160,14 @@ class Mos(Element):
         x0 = self.x + self.offset
         self.xg = x0 + sum(self.fingers[0]) // 2
         self.pins = [(self.gate, self.xg, self.y - 270)]
-        self.pins += [(net, x0 + s.center().x, self.y + s.bottom) for net, s in zip(self.nets, self.strips)]
+        self.pins += [(net, x0 + s.center().x, self.y + s.bottom)
+                      for net, s in zip(self.nets, self.strips)]
 
     def draw(self, canvas):
         x0 = self.x + self.offset
         canvas.place(self.cell, x0, self.y)
-        canvas.box(GATPOLY, x0 + self.fingers[0][0], self.y + BAR_BOTTOM, x0 + self.fingers[-1][1], self.y + BAR_TOP)
+        canvas.box(GATPOLY, x0 + self.fingers[0][0], self.y + BAR_BOTTOM, x0 + self.fingers[-1][1],
+                   self.y + BAR_TOP)
         canvas.box(CONT, self.xg - CNT // 2, self.y - 480, self.xg + CNT // 2, self.y - 320)
         canvas.box(METAL1, self.xg - STUB // 2, self.y - 530, self.xg + STUB // 2, self.y - 270)
 
@@ -352,7 +355,8 @@ class Row:
             segment.place(segment.left + dx)
 
     def below(self):
-        return max(-BAR_BOTTOM + (RING if s.ring else 0) + (WELL_OVER if s.pmos else 0) for s in self.segments)
+        return max(-BAR_BOTTOM + (RING if s.ring else 0) + (WELL_OVER if s.pmos else 0)
+                   for s in self.segments)
 
     def above(self):
         return max((RING if s.ring else 0) + (WELL_OVER if s.pmos else 0) for s in self.segments)
@@ -491,15 +495,14 @@ def route(canvas, rows, ports):
 
 
 # HOLD CAPACITOR
-def draw_capacitor(canvas, params, top_net, bottom_net, trunks, spans, x):
+def draw_capacitor(canvas, params, top_net, bottom_net, trunks, spans, right):
     # Laid over the rows (its bottom plate shields them): the top plate drops through TopVia1
     # and a Metal4 strap onto its net's trunk, the bottom plate through a Metal5 tab and a
     # second strap onto the other trunk.
     cell = canvas.pcell("cmim", {"w": params["w"], "l": params["l"]})
-    mim = canvas.shapes(cell, (36, 0))[0]
     low, high = spans[top_net]
     strap_top = (low + high) // 20 * 10
-    x = x // 10 * 10
+    x = (right - cell.bbox().right) // 10 * 10
     y = strap_top + 2800
     canvas.place(cell, x, y)
     strap_bottom = strap_top - 1500
@@ -519,12 +522,13 @@ def draw_capacitor(canvas, params, top_net, bottom_net, trunks, spans, x):
         canvas.box(METAL4, min(xs, xn) - 155, ys - 155, max(xs, xn) + 155, ys + 155)
         canvas.cut(VIA3, xn, ys, VIA)
         canvas.cut(METAL3, xn, ys, 310)
-    return mim
+    return x + cell.bbox().left
 
 
 # PARTS
 # A row is a list of segments, a segment (ring net or None, items). An item is an instance
-# name, ("dummy", instance it copies, rail) or ("tap", net, height in um).
+# name, ("dummy", instance it copies, rail), ("bent", instance, bends) or ("tap", net,
+# height in um).
 def build_rows(canvas, devices, prefix, table):
     rows = []
     for segments in table:
@@ -545,7 +549,6 @@ def build_rows(canvas, devices, prefix, table):
                     kind = Mos if model.startswith("sg13_hv") else Resistor
                     elements.append(kind(canvas, model, nets, params))
             built.append(Segment(elements, ring))
-            built[-1].tag = f"{prefix}{len(rows)}"
         rows.append(built)
     return rows
 
@@ -564,8 +567,9 @@ def bias_rows(canvas, devices):
         [("VCHIP", [("dummy", "XD", "VCHIP"), "XD", "XPV", "XPN", "XPK", ("dummy", "XD", "VCHIP")])],
         [(None, [("tap", "VCHIP", 1), "XTP", "XPU", "XIE.XP", "XIK.XP", ("tap", "VCHIP", 1)]),
          (None, [("tap", "VDDL", 4), "XOK.XP"])],
-        [(None, [("tap", "VSS", 4), ("dummy", "XND", "VSS"), "XND", "XNN", "XNK", ("dummy", "XND", "VSS"),
-                 "XTN", "XNP", "XNKR", "XIE.XN", "XIK.XN", "XOK.XN", ("tap", "VSS", 4)])],
+        [(None, [("tap", "VSS", 4), ("dummy", "XND", "VSS"), "XND", "XNN", "XNK",
+                 ("dummy", "XND", "VSS"), "XTN", "XNP", "XNKR", "XIE.XN", "XIK.XN", "XOK.XN",
+                 ("tap", "VSS", 4)])],
     ]
     return build_rows(canvas, devices, "XB.", table)
 
@@ -582,9 +586,10 @@ def zcd_rows(canvas, devices):
         array.append(("VSS", units + [("dummy", "XM1_1", "VSS")]))
     table = [
         [("VCHIP", [("dummy", "XP1", "VCHIP"), "XP2", "XPB", "XP1", "XP3", ("dummy", "XP1", "VCHIP")]),
-         (None, [("tap", "VSS", 8), "XM1C", "XM3", "XBD", "XI1.XN", "XN1.XNA", "XN1.XNB", "XIZ.XN", "XO.XN", "XSW",
-                 ("tap", "VSS", 8)]),
-         (None, [("tap", "VCHIP", 1), "XI1.XP", "XN1.XPA", "XN1.XPB", "XIZ.XP", "XPU", ("tap", "VCHIP", 1)]),
+         (None, [("tap", "VSS", 8), "XM1C", "XM3", "XBD", "XI1.XN", "XN1.XNA", "XN1.XNB", "XIZ.XN",
+                 "XO.XN", "XSW", ("tap", "VSS", 8)]),
+         (None, [("tap", "VCHIP", 1), "XI1.XP", "XN1.XPA", "XN1.XPB", "XIZ.XP", "XPU",
+                 ("tap", "VCHIP", 1)]),
          (None, [("tap", "VDDL", 4), "XO.XP"])],
         array,
         [(None, [("tap", "VSS", 8), "XM2C", "XCL2", "XCL1", "XVCD", ("tap", "VSS", 8)]),
@@ -600,41 +605,43 @@ def pkd_rows(canvas, devices):
     grid = [["XC2A", "XC1A", "XC2B"], ["XC1B", "XC2C", "XC1C"], ["XC2D", "XC1D", "XC2E"]]
     table = [
         [("XP.TA1", [("dummy", "XMA", "XP.TA1"), "XMA", "XMB", ("dummy", "XMA", "XP.TA1")])],
-        *[[("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])] for units in grid],
-        [(None, [("tap", "VCHIP", 4), "XMT1", "XMT2", "XMT3", ("tap", "VCHIP", 4), "XCL1", "XQL1", "XPF", "XPG",
-                 ("tap", "VCHIP", 4)])],
+        *[[("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])]
+          for units in grid],
+        [(None, [("tap", "VCHIP", 4), "XMT1", "XMT2", "XMT3", ("tap", "VCHIP", 4), "XCL1", "XQL1",
+                 "XPF", "XPG", ("tap", "VCHIP", 4)])],
         [(None, [("tap", "XP.TA3", 4), "XQ2", "XQ1"])],
-        [(None, [("tap", "VCHIP", 1), "XCU1", "XQU1", "XIEP.XP", "XIPX.XP", "XNOR.XPA", "XNOR.XPB", "XNOR.XPC",
-                 ("tap", "VCHIP", 1)]),
+        [(None, [("tap", "VCHIP", 1), "XCU1", "XQU1", "XIEP.XP", "XIPX.XP", "XNOR.XPA", "XNOR.XPB",
+                 "XNOR.XPC", ("tap", "VCHIP", 1)]),
          (None, [("tap", "VDDL", 4), "XOPK.XP"])],
         [("VSS", [("dummy", "XNA", "VSS"), "XNA", "XNB", ("dummy", "XNA", "VSS")])],
         [("VSS", [("dummy", "XNA", "VSS"), "XCN2", "XCN1", ("dummy", "XNA", "VSS")])],
-        [(None, [("tap", "VSS", 2), "XMD", "XNE", "XCS1", "XQS1", "XQN2", "XQN1", "XC1D0", "XQ1D0", ("tap", "VSS", 2), "XKV", "XKR",
-                 "XIEP.XN", "XNOR.XNA", "XNOR.XNB", "XNOR.XNC", "XIPX.XN", "XOPK.XN", ("tap", "VSS", 2)])],
+        [(None, [("tap", "VSS", 2), "XMD", "XNE", "XCS1", "XQS1", "XQN2", "XQN1", "XC1D0", "XQ1D0",
+                 ("tap", "VSS", 2), "XKV", "XKR", "XIEP.XN", "XNOR.XNA", "XNOR.XNB", "XNOR.XNC",
+                 "XIPX.XN", "XOPK.XN", ("tap", "VSS", 2)])],
     ]
     return build_rows(canvas, devices, "XP.", table)
 
 
 # FLOORPLAN
-# Each part's rows share rows of the core, each in the first one that still has room for it,
-# among the part's own and the last of the part before, so that every part stays in one place.
-WIDTH = int(os.environ.get("CORE_WIDTH", 90000))
+# Each part row goes into the first row of the core that still has room for it. The zcd is
+# packed first, among rows of its own, so that its fast nodes stay short; the others may then
+# fill any row.
+WIDTH = 90000
 
 
 def pack(parts):
-    shelves, start = [], 0
-    for rows in parts:
+    shelves = []
+    for index, rows in enumerate(parts):
         for segments in rows:
             width = Row(segments).width
-            for shelf in shelves[start:]:
-                if shelf[0] + GAP_WELL + width <= WIDTH:
+            for shelf in shelves:
+                if shelf[0] + GAP_WELL + width <= WIDTH and (index > 0 or shelf[2] == 0):
                     shelf[0] += GAP_WELL + width
                     shelf[1].extend(segments)
                     break
             else:
-                shelves.append([width, list(segments)])
-        start = len(shelves) - 1
-    return [Row(segments) for _, segments in shelves]
+                shelves.append([width, list(segments), index])
+    return [Row(segments) for _, segments, _ in shelves]
 
 
 def main(netlist, out):
@@ -656,8 +663,9 @@ def main(netlist, out):
     for row in rows:
         row.move((width - row.width) // 2)
     trunks, spans = route(canvas, rows, subckts["core"]["ports"])
-    for name, (_, nets, params) in held.items():
-        draw_capacitor(canvas, params, nets[0], nets[1], trunks, spans, width - 27000)
+    right = width
+    for _, nets, params in held.values():
+        right = draw_capacitor(canvas, params, nets[0], nets[1], trunks, spans, right) - 2000
 
     frame = canvas.top.bbox()
     canvas.box(THICKOX, frame.left - 500, frame.bottom - 500, frame.right + 500, frame.top + 500)

@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                      "sg13g2.lyp")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+LAYERS = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 # markers that would hide the devices: ThickGateOx, the kit's text and heat layers, Substrate
 HIDDEN = {(44, 0), (63, 0), (51, 0), (52, 0), (40, 0)}

@@ -41,7 +41,7 @@ signoff/pending with their reason.
 | vp_peak_voc3: peak \|V_P\| at Voc 3.0 V, VSTORE 3.0 V | <= 3.3 V | 3.080 V (ss_cold) | 3.071-3.080 V | schematic | met |
 | energy_voc0p6: energy a half cycle, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.6 % (tt, 3.0 V) | 72.6-74.7 % | schematic | met |
 | energy_voc0p4_stretch (stretch) | >= 15 % | 74.4 % (tt) | | schematic | met |
-| zcd_flyback_end: flyback end minus current zero, mean +- 3 sigma of 20 samples | +-200 ns | -121.4 ns (ff_hot, 1.8 V) | -121.4..+86.2 ns | schematic; the drawn core at tt, one nominal run a VSTORE: -34.6 ns (1.8 V), +23.5 ns (3.0 V), against -42.9 and +17.6 ns on the schematic (`signoff sim signoff/vmsece.toml zcd --corner tt --samples 0`) | met on the schematic; 20 samples on the drawn core not run |
+| zcd_flyback_end: flyback end minus current zero, mean +- 3 sigma of 20 samples | +-200 ns | -121.4 ns (ff_hot, 1.8 V) | -121.4..+86.2 ns | schematic; the drawn core at tt, one nominal run a VSTORE: -34.2 ns (1.8 V), +23.9 ns (3.0 V), against -42.9 and +17.6 ns on the schematic (`signoff sim signoff/vmsece.toml zcd --corner tt --samples 0`) | met on the schematic; 20 samples on the drawn core not run |
 | ichip_voc1: mean VCHIP current, Voc 1.0 V (tt only) | <= 1.0 uA | 0.328 uA (tt) | | schematic | met |
 | ipd: VCHIP current in power-down | <= 100 nA | 18.9 nA (ff_hot) | 0.0055-18.9 nA (tt 0.24 nA) | schematic | met |
 | logic_leakage: VDDL current in power-down (reported) | none | 474 nA (ff_hot) | 0.97-474 nA (tt 14.2 nA) | schematic | reported |
@@ -99,14 +99,14 @@ and holds the extracted core to one row of its own:
 
 | row or check | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| zcd_lead: ZC rising minus the zero of LXA in EXT2, VSTORE 1.8 / 3.0 V (bench core_zcd) | +-200 ns | -42.3 / +16.9 ns | -22.3 / +36.0 ns | -47.8 / +7.3 ns | extracted layout |
+| zcd_lead: ZC rising minus the zero of LXA in EXT2, VSTORE 1.8 / 3.0 V (bench core_zcd) | +-200 ns | -41.9 / +17.2 ns | -21.8 / +36.4 ns | -47.5 / +7.6 ns | extracted layout |
 | the same bench on the schematic (`--schematic`, tt only) | | -51.0 / +10.7 ns | | | schematic |
 | DRC (the kit's KLayout deck), LVS (Magic, netgen) | 0, match | 0, 115 devices and 14 ports | | | layout |
-| area, wiring capacitance | | 15790 um^2 (90.2 x 175.0 um), 1003 fF | | | extracted layout |
+| area, wiring capacitance | | 14814 um^2 (88.2 x 167.9 um), 1000 fF | | | extracted layout |
 | planted layout fault zcd_shifter_well_tap | caught | caught by LVS | | | layout |
 
-Run: `signoff run signoff/core.toml -j 2` (2026-12-22): `SIGNOFF PASS`, 1.8 CPU-minutes (a
-core_zcd run takes 15-20 CPU-s). The picture (docs/img/core_layout.png, `make layout-png`):
+Run: `signoff run signoff/core.toml -j 2` (2026-12-22): `SIGNOFF PASS`, 1.8-2.5 CPU-minutes
+(a core_zcd run takes 15-25 CPU-s). The picture (docs/img/core_layout.png, `make layout-png`):
 
 ![the drawn core](docs/img/core_layout.png)
 

@@ -84,8 +84,8 @@ macro's area is not known.
 
 | figure | value | view |
 |---|---|---|
-| core, bounding box | 15790 um^2 (90.2 x 175.0 um) | extracted layout |
-| wiring capacitance of the core (figure core.wiring_fF) | 1003 fF | extracted layout |
+| core, bounding box | 14814 um^2 (88.2 x 167.9 um) | extracted layout |
+| wiring capacitance of the core (figure core.wiring_fF) | 1000 fF | extracted layout |
 
 Run: `signoff run signoff/core.toml` (figure core.area_um2; DRC, LVS and the core's zcd_lead
 row passed at all three corners), 2026-12-22.
