@@ -1,8 +1,4 @@
 core_zcd: the drawn core's zero-crossing detector through one extraction, VSTORE = {vstore}
-* The whole core (extracted under signoff/core.toml) with its reference, biased (CMPEN high),
-* pkd parked (PKRST high). LXA through 10 ohm: parked at 0, 2.0 V from ZEN's rise, a quarter
-* cosine down through 0 (EXT1), then EXT2's -I R_SW3 = -114 mV rising at R_SW3 VSTORE / L
-* (20 ohm, 2.2 mH) through 0 at tzero. Figure: zc_lead_ns = ZC rising through VDDL/2 minus tzero.
 .param vstore=1.8
 .param slope={20*vstore/2.2m}
 .param tzero={30.1448u + 0.114416/slope}
@@ -24,6 +20,8 @@ RPK pksrc pkrst 1k
 VZEN zensrc 0 PWL(0 0 10u 0 10.01u {vdd} {tzero+1u} {vdd} {tzero+1.01u} 0)
 RZEN zensrc zen 1k
 
+* LXA through SW3's share: parked, the 2.0 V peak from ZEN's rise, EXT1's quarter cosine, then
+* EXT2's -I R_SW3 rising at R_SW3 VSTORE / L (20 ohm, 2.2 mH) through 0 at tzero
 VLX lxsrc 0 PWL(
 + 0.0000u 0.000m 9.9900u 0.000m 10.0000u 2000.000m 20.0000u 2000.000m 20.4942u 1993.835m
 + 20.9885u 1975.377m 21.4827u 1944.740m 21.9770u 1902.113m 22.4712u 1847.759m 22.9654u 1782.013m
@@ -34,7 +32,7 @@ VLX lxsrc 0 PWL(
 + {tzero} 0 {tzero+0.3u} {0.3u*slope} {tzero+0.4u} 0 )
 RLX lxsrc lxa 10
 
-* the core and its neighbours: the reference, the nvc's and vmdiode's bias diodes, a parked VREC
+* the core, biased, pkd parked; its reference and the bias diodes of nvc and vmdiode
 XR vchip 0 pdh iref ref
 XC vrec lxa vddl vchip 0 iref pkrst zen cmpen peak zc biasok ibn ibv core
 XLN ibn ibn vchip vchip sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -56,6 +54,8 @@ CWB biasok 0 20f
 
 .control
 run
+
+* zc_lead_ns: ZC rising minus the zero of LXA in EXT2
 let vh = mean(v(vddl))/2
 * ZC must be high in EXT1 and fall at its end for EXT2 to start
 let zhi = -1
