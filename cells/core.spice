@@ -63,47 +63,64 @@ XN OUT IN VSS VSS sg13_hv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u ;
 
 
 * ---------------------------------------------------------------------------------------
-* core_pkd: peak detector. A tracker charges the track node VT up to VREC's maximum and holds
-* it; a comparator with a designed offset fires when VREC has fallen ~13 mV below VT; a
-* qualifier allows PEAK only once VT has passed ~115 mV. PKRST clamps VT and VREC to VSS.
-* All tails are CMPEN-gated copies of PBG (PBG at VCHIP while CMPEN low: zero current).
-* PMOS input pairs (inputs from VSS up), wells on the tails. Weak inversion throughout.
-* Offsets (sigma, pair rule 6.4 mV um p / 9.9 mV um n): tracker 1.3 mV, comparator 1.0 mV
-* (fixed-seed mismatch runs: about 2 mV together).
+* core_pkd: peak detector. VREC is attenuated by a capacitive divider to VA (k ~ 0.6), so that
+* the PMOS pairs track peaks from 0.1 to 3.0 V with VCHIP at 2.7 V. A tracker charges the track
+* node VT up to VA's maximum and holds it; a comparator with a designed offset fires when VA has
+* fallen ~7 mV (~12 mV of VREC) below VT; a qualifier allows PEAK only once VT has passed
+* ~35 mV (~60 mV of VREC). PKRST clamps VT, VA and VREC to VSS. All tails are CMPEN-gated copies
+* of PBG (PBG at VCHIP while CMPEN low: zero current). Wells on the tails; weak inversion
+* throughout. NMOS loads at W/L 3 keep the input pairs saturated down to VA ~ 0 at ff 70 C.
 .subckt core_pkd VREC VDDL VCHIP VSS PBG PKRST CMPEN PEAK
-* -- tracker: 20 nA tail; excess current of the VT-side device (I_b - I_a > 0 while VREC > VT)
-*    flows into the diode MD and is mirrored twice onto VT; VREC < VT: N collapses, VT holds.
+* -- attenuator: VA = k VREC, k = C1 / (C1 + C2) ~ 0.6 (the input gates add little), so that VA stays below 1.8 V for VREC
+*    up to 3.0 V and the PMOS pairs keep their headroom at VCHIP 2.7 V (ss, 0 C); PKRST
+*    clamps VA with VREC, so VA starts from VSS with VREC in every half cycle
+XCA VREC VA cap_cmim w=42u l=42u ; ~3 pF upper arm
+XCB VA VSS cap_cmim w=34u l=34u ; ~1.75 pF lower arm: k = 0.6
+* -- tracker: 20 nA tail; excess current of the VT-side device (I_b - I_a > 0 while VA > VT)
+*    flows into the diode MD and is mirrored twice onto VT; VA < VT: N collapses, VT holds.
 XMT1 TA1 PBG VCHIP VCHIP sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 nA tail, 1:1 copy
-XMA NA VREC TA1 TA1 sg13_hv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; VREC input, 64 um2 for 0.8 mV pair sigma
-XMB N VT TA1 TA1 sg13_hv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; VT input, matched to XMA
-XNA NA NA VSS VSS sg13_hv_nmos w=6u l=16u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; load diode, 96 um2 (1.0 mV pair sigma)
-XNB N NA VSS VSS sg13_hv_nmos w=6u l=16u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; load copy, sinks I_a from N
+XMA1 NA VA TA1 TA1 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA input unit 1 of 2: 64 um2 a side for 0.8 mV pair sigma, units for a cross-quad
+XMA2 NA VA TA1 TA1 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA input unit 2 of 2
+XMB1 N VT TA1 TA1 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT input unit 1 of 2, matched to XMA1
+XMB2 N VT TA1 TA1 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT input unit 2 of 2
+XNA1 NA NA VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load diode unit 1 of 2: 96 um2 a side (1.0 mV pair sigma)
+XNA2 NA NA VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load diode unit 2 of 2
+XNB1 N NA VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load copy unit 1 of 2, sinks I_a from N
+XNB2 N NA VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load copy unit 2 of 2
 XMD N N VSS VSS sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; takes the excess current only
 XNE PF N VSS VSS sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirrors it, 1:1
 XPF PF PF VCHIP VCHIP sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; PMOS diode of the charge mirror
-XPG VT PF VCHIP VCHIP sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges VT, 1:1 (short L: fast, small)
-XCT VT VSS cap_cmim w=25u l=25u ; ~0.9 pF hold: dilutes the kick-back of the input pairs' tails (which follow VREC down) to ~2 mV
-* -- comparator: fires (C1 high, TB low) when VREC < VT - n Vt ln(5/4) ~ 12 mV (n Vt ~ 50 mV here);
-*    with the tracker's ~2 mV lag it fires ~15 mV below the true peak; 3 sigma ~6 mV: trip + offset <= 25 mV
+XPG VT PF VCHIP VCHIP sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges VT at half the excess current: less overshoot, still 3x the fastest beam slew
+XCT VT VSS cap_cmim w=25u l=25u ; ~0.9 pF hold: dilutes the kick-back of the input pairs' tails (which follow VA down) to ~2 mV
+* -- comparator: fires (C1 high, TB low) when VA < VT - n Vt ln(8/7) ~ 7 mV (n Vt ~ 50 mV here),
+*    ~11 mV of VREC; with the tracker's lag it fires 10-20 mV of VREC below the true peak
 XMT2 TA2 PBG VCHIP VCHIP sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 nA tail
-XC1A C1 VREC TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VREC side unit 1 of 4 (32 um2 each)
-XC1B C1 VREC TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VREC side unit 2 of 4 (32 um2 each)
-XC1C C1 VREC TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VREC side unit 3 of 4 (32 um2 each)
-XC1D C1 VREC TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VREC side unit 4 of 4 (32 um2 each)
-XC2A C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 1 of 5: designed offset
-XC2B C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 2 of 5: designed offset
-XC2C C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 3 of 5: designed offset
-XC2D C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 4 of 5: designed offset
-XC2E C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 5 of 5: designed offset
-XCN2 C2 C2 VSS VSS sg13_hv_nmos w=6u l=16u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; load diode, 96 um2
-XCN1 C1 C2 VSS VSS sg13_hv_nmos w=6u l=16u ad=2.04p as=2.04p pd=12.7u ps=12.7u ; load copy
+XC1A C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 1 of 7 (32 um2 each)
+XC1B C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 2 of 7 (32 um2 each)
+XC1C C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 3 of 7 (32 um2 each)
+XC1D C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 4 of 7 (32 um2 each)
+XC1E C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 5 of 7 (32 um2 each)
+XC1F C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 6 of 7 (32 um2 each)
+XC1G C1 VA TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VA side unit 7 of 7 (32 um2 each)
+XC2A C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 1 of 8: designed offset
+XC2B C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 2 of 8
+XC2C C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 3 of 8
+XC2D C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 4 of 8
+XC2E C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 5 of 8
+XC2F C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 6 of 8
+XC2G C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 7 of 8
+XC2H C2 VT TA2 TA2 sg13_hv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side unit 8 of 8
+XCN2A C2 C2 VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load diode unit 1 of 2, 96 um2 a side
+XCN2B C2 C2 VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load diode unit 2 of 2
+XCN1A C1 C2 VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load copy unit 1 of 2
+XCN1B C1 C2 VSS VSS sg13_hv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u ; load copy unit 2 of 2
 XCS1 TB C1 VSS VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; second stage, pulls TB low on firing
 XCL1 TB PBG VCHIP VCHIP sg13_hv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 nA load (1/4 copy)
 XCU1 TB CMPEN VCHIP VCHIP sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; TB high (no fire) while CMPEN low
-* -- qualifier: QB low once VT > n Vt ln 16 ~ 110 mV
+* -- qualifier: QB low once VT > n Vt ln 2 ~ 35 mV (~55 mV of VREC), so peaks from 0.1 V count
 XMT3 TA3 PBG VCHIP VCHIP sg13_hv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 5 nA tail
-XQ2 Q1 VSS TA3 TA3 sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; VSS side, 1 unit
-XQ1 Q2 VT TA3 TA3 sg13_hv_pmos w=16u l=4u ad=5.44p as=5.44p pd=32.7u ps=32.7u ; VT side, 16 units: 110 mV offset
+XQ2 Q1 VSS TA3 TA3 sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; VSS side, 1 unit
+XQ1 Q2 VT TA3 TA3 sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; VT side, 2 units: ~35 mV offset
 XQN2 Q2 Q2 VSS VSS sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; load diode
 XQN1 Q1 Q2 VSS VSS sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; load copy
 XQS1 QB Q1 VSS VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; second stage
@@ -116,6 +133,7 @@ XQ1D0 Q1 CMPENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps
 * -- PKRST clamps (a level)
 XKV VT PKRST VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; track to VSS
 XKR VREC PKRST VSS VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; VREC to VSS, ~1 kohm: VREC holds only pF
+XKA VA PKRST VSS VSS sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; VA to VSS with VREC
 * -- output: PEAK = fire AND qualified AND NOT PKRST
 XNOR TB QB PKRST PX VCHIP VSS core_nor3_long
 XIPX PX PXB VCHIP VSS core_inv
@@ -124,9 +142,9 @@ XOPK PXB PEAK VDDL VSS core_dsinv
 
 * core_nor3_long: NOR3 on slow comparator nodes; long channels bound the crowbar current.
 .subckt core_nor3_long A B C OUT VH VSS
-XPA P1 A VH VH sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up, long: crowbar bound
+XPA P1 C VH VH sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up, long: crowbar bound; the static input on top
 XPB P2 B P1 VH sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
-XPC OUT C P2 VH sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up
+XPC OUT A P2 VH sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pull-up; the switching input A next to the output
 XNA OUT A VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pull-down A
 XNB OUT B VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pull-down B
 XNC OUT C VSS VSS sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pull-down C
