@@ -73,5 +73,6 @@ if zhi > vh
     end
   end
 end
+rusage time
 .endc
 .end

@@ -56,5 +56,6 @@ if ifb > 5e-9
   let settle_us = (tsb - 100u)*1e6
   echo "settle_us = $&settle_us"
 end
+rusage time
 .endc
 .end

@@ -42,5 +42,6 @@ if vb0 > 0
     echo "ng_op_mv = $&ng_op_mv"
   end
 end
+rusage time
 .endc
 .end
