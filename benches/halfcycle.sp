@@ -10,6 +10,7 @@ halfcycle: whole circuit, Voc = {voc} (0.6 V), VSTORE = {vstore}, beam from 1 ms
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

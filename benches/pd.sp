@@ -12,6 +12,7 @@ pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled po
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include build/logic/seq_stdcell.spice

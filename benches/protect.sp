@@ -10,6 +10,7 @@ protect: whole circuit, Voc = 3.0 V, VSTORE = 3.0 V from a SECE start, two beam 
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

@@ -10,6 +10,7 @@ sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 1 ms, se
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

@@ -10,6 +10,7 @@ vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 1 ms, second perio
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

@@ -13,6 +13,7 @@ wakeup: PD release into the first extraction, Voc = 1.0 V, VSTORE = 2.5 V
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

@@ -16,6 +16,7 @@ zcd: the real extraction sequence, VSTORE = {vstore}: flyback end against the in
 .include cells/lsup.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
+.include cells/drvr.spice
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc

@@ -54,6 +54,37 @@ XLZEN ZEN VDDL VCHIP VSS ZENH ZENB lsup
 XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB lsup
 XLNR NRST VDDL VCHIP VSS NRSTS NRSTB lsup
 XLPA PARK VDDL VCHIP VSS PARKH PARKB lsup
+*  NRST's fall (the NVC latches' clear) is delayed ~40 ns by this timing stage. It was added
+*  while NRST fell at EXT2's start, to release the old low terminal only after SW1 was off;
+*  NRST now stays high through EXT2 and falls at a CLK edge in IDLE, where the delay does
+*  nothing useful. Kept as simulated in every run so far; to be removed at the next
+*  re-verification of the whole circuit.
+XDNR NRSTS VCHIP VSS NRSTH drvn lp1=40u
+* ---- power stage: shifters, drivers and switches
+XPST VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
+* ---- estimated wire loads: logic nets 10 fF (about 50 um of Metal2), shifted control nets
+*      30 fF (150 um), VREC and VHI 300 fF (long analog routes), pins 1 pF (pad and ESD)
+CWREC VREC VSS 300f
+CWVHI VHI VSS 300f
+CWPP VP VSS 1p
+CWPN VN VSS 1p
+CWST VSTORE VSS 1p
+CWIB IBN VSS 30f
+CWIV IBV VSS 30f
+CWIR IREF VSS 30f
+CWE1 CMPENH VSS 30f
+CWE2 NRSTH VSS 30f
+CWE3 PARKH VSS 30f
+CWE4 PKRSTH VSS 30f
+CWE5 ZENH VSS 30f
+CWE6 VMENH VSS 30f
+CWE7 PDH VSS 30f
+.ends vmsece_ana
+
+* The power stage on its own, so that its block bench holds the same instances: the shifters,
+* drivers and switches of SW1P, SW1N, SW2, SW3 and SWR with their wire loads. GR, SWR's gate,
+* is a port because the benches take the flyback's end from it.
+.subckt vmsece_pwr VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR
 XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
 XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
 XL2 SW2 VDDL VCHIP VSS S2H S2B lsup
@@ -68,34 +99,11 @@ XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
 XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
 XD2 S2H VCHIP VSS G2 drvn ln1=20u
 XD3 S3H VCHIP VSS G3 drvn
-*  NRST's fall (the NVC latches' clear) is delayed ~40 ns by this timing stage. It was added
-*  while NRST fell at EXT2's start, to release the old low terminal only after SW1 was off;
-*  NRST now stays high through EXT2 and falls at a CLK edge in IDLE, where the delay does
-*  nothing useful. Kept as simulated in every run so far; to be removed at the next
-*  re-verification of the whole circuit.
-XDNR NRSTS VCHIP VSS NRSTH drvn lp1=40u
-XDR SRH VHI VSS GR drvp ln1=20u
-* ---- power switches
+XDR SRH LXB VHI VSS GR drvr
 XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr
-* ---- estimated wire loads: logic nets 10 fF (about 50 um of Metal2), shifted control nets
-*      30 fF (150 um), VREC and VHI 300 fF (long analog routes), pins 1 pF (pad and ESD)
-CWREC VREC VSS 300f
-CWVHI VHI VSS 300f
-CWPP VP VSS 1p
-CWPN VN VSS 1p
+* ---- estimated wire loads: gate nets 50 fF, LX pins 1 pF (pad and ESD)
 CWLA LXA VSS 1p
 CWLB LXB VSS 1p
-CWST VSTORE VSS 1p
-CWIB IBN VSS 30f
-CWIV IBV VSS 30f
-CWIR IREF VSS 30f
-CWE1 CMPENH VSS 30f
-CWE2 NRSTH VSS 30f
-CWE3 PARKH VSS 30f
-CWE4 PKRSTH VSS 30f
-CWE5 ZENH VSS 30f
-CWE6 VMENH VSS 30f
-CWE7 PDH VSS 30f
 CWG1 G1PN VSS 50f
 CWG2 G1PP VSS 50f
 CWG3 G1NN VSS 50f
@@ -103,4 +111,4 @@ CWG4 G1NP VSS 50f
 CWG5 G2 VSS 50f
 CWG6 G3 VSS 50f
 CWG7 GR VSS 50f
-.ends vmsece_ana
+.ends vmsece_pwr
