@@ -9,7 +9,7 @@ so that it holds one whole extraction and one whole voltage-mode conduction.
 The ideal full-wave rectifier gives P_FAR = Cp fP Voc^2; SECE ideally stores 2 Cp Voc^2
 a half cycle.
 """
-from .waves import MeasureError, value_at
+from .waves import MeasureError, crossings, value_at, window
 
 
 def stored_energy(t, vstore, c_store, t1, t2):
@@ -50,3 +50,35 @@ def worst(values):
     if not values:
         raise MeasureError("no values to pick the worst from")
     return min(values)
+
+
+def supplies_up(t, rails):
+    """The first instant from which every rail has reached its share of its nominal value:
+    rails is a list of (waveform, nominal, share). A rail that never gets there is an error."""
+    if not rails:
+        raise MeasureError("no rails to wait for")
+    ups = []
+    for y, nominal, share in rails:
+        if nominal <= 0:
+            raise MeasureError("a rail's nominal value must be positive")
+        level = share * nominal
+        if y[0] >= level:
+            ups.append(t[0])
+            continue
+        rises = crossings(t, y, level, "rise")
+        if not rises:
+            raise MeasureError(f"a rail never reaches {level:g} V")
+        ups.append(rises[0])
+    return max(ups)
+
+
+def stress(t, lxa, lxb, vhi, start):
+    """LX stress from `start` to the run's end: max V(LXB), min V(LXA), max V(LXA) - V(VHI)."""
+    tw, b = window(t, lxb, start, t[-1])
+    _, a = window(t, lxa, start, t[-1])
+    _, h = window(t, vhi, start, t[-1])
+    return {
+        "lxb_max_v": max(b),
+        "lxa_min_v": min(a),
+        "lxa_over_vhi_v": max(x - y for x, y in zip(a, h)),
+    }

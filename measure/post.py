@@ -44,14 +44,11 @@ def harvest_figures(tab):
     out["extractions_p2"] = len(crossings(t, zen, vddl / 2, "rise", t1, t2))
     out["faults_p2"] = len(crossings(t, tab["v(fault)"], vddl / 2, "rise", t1, t2))
     out["extractions_p1"] = len(crossings(t, zen, vddl / 2, "rise", tbeam, t1))
-    # stress over the whole run after the reset
+    # beam stress over the whole run, LX stress once the supplies and the store are up
     vp, vn = tab["v(vp)"], tab["v(vn)"]
-    lxa, lxb, vhi = tab["v(lxa)"], tab["v(lxb)"], tab["v(xdut.xana.vhi)"]
     out["vp_peak_v"] = max(abs(a - b) for a, b in zip(vp, vn))
     out["vpn_max_v"] = max(max(vp), max(vn))
-    out["lxb_max_v"] = max(lxb)
-    out["lxa_min_v"] = min(lxa)
-    out["lxa_over_vhi_v"] = max(a - h for a, h in zip(lxa, vhi))
+    out.update(stress_figures(tab))
     # residual on Cp at each flyback start (ZC falling while ZEN is up)
     res = []
     zc = tab["v(xdut.zc)"]
@@ -64,6 +61,21 @@ def harvest_figures(tab):
     # source delivers)
     out["ichip_ua"] = -1e6 * mean(t, tab["i(vchip)"], t1, t2)
     out["iddl_ua"] = -1e6 * mean(t, tab["i(vddls)"], t1, t2)
+    return out
+
+
+def stress_figures(tab):
+    """max V(LXB), min V(LXA) and max V(LXA) - V(VHI) from the instant when VCHIP and VDDL
+    are at 95 % and the store at 98 % of their settings. Before it the bench's supply ramps
+    and store precharge move these nodes, and no extraction has run."""
+    t = tab.t
+    start = harvest.supplies_up(t, [
+        (tab["v(vchip)"], tab["v(m_vdd)"][0], 0.95),
+        (tab["v(vddl)"], tab["v(m_vddl)"][0], 0.95),
+        (tab["v(vstore)"], tab["v(m_vstore)"][0], 0.98),
+    ])
+    out = harvest.stress(t, tab["v(lxa)"], tab["v(lxb)"], tab["v(xdut.xana.vhi)"], start)
+    out["stress_from_us"] = start * 1e6
     return out
 
 

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from measure import harvest, timing, waves  # noqa: E402
+from measure import harvest, post, timing, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 
@@ -161,6 +161,78 @@ def test_first_rise_and_edge():
     assert timing.first_rise(t, y, 0.6, 10e-6) == pytest.approx(390e-6, abs=2e-6)
     with pytest.raises(MeasureError):
         timing.first_rise(t, [1.2 - a for a in y], 0.6, 10e-6)
+
+
+def rail(t, top, t_ramp):
+    return [top * min(a / t_ramp, 1.0) for a in t]
+
+
+@pytest.mark.parametrize("late", ["vchip", "store"])
+def test_supplies_up_waits_for_the_last_rail(late):
+    t = ramp(2001, 0.0, 40e-6)
+    vchip = rail(t, 3.0, 20e-6 if late == "vchip" else 10e-6)
+    store = rail(t, 2.5, 20e-6 if late == "store" else 5e-6)
+    up = harvest.supplies_up(t, [(vchip, 3.0, 0.95), (store, 2.5, 0.98)])
+    want = 0.95 * 20e-6 if late == "vchip" else 0.98 * 20e-6
+    assert up == pytest.approx(want, abs=0.05e-6)
+
+
+def test_supplies_up_fails_when_a_rail_stays_low():
+    t = ramp(101, 0.0, 40e-6)
+    with pytest.raises(MeasureError):
+        harvest.supplies_up(t, [(rail(t, 3.0, 10e-6), 3.0, 0.95), (rail(t, 1.0, 10e-6), 1.2, 0.95)])
+    with pytest.raises(MeasureError):
+        harvest.supplies_up(t, [])
+
+
+def lx_run(first, second):
+    # precharge spike at 3 us (before the start), then two extractions at 50 and 60 us; each
+    # entry is (LXB peak, LXA dip, LXA over VHI)
+    t = ramp(4001, 0.0, 80e-6)
+    lxb, lxa, vhi = [0.0] * len(t), [0.0] * len(t), [3.0] * len(t)
+    for centre, (b, a, over) in [(3e-6, (4.1, -0.9, 0.85)), (50e-6, first), (60e-6, second)]:
+        for i, x in enumerate(t):
+            if abs(x - centre) < 0.2e-6:
+                lxb[i], lxa[i] = b, 3.0 + over
+            elif abs(x - centre - 1e-6) < 0.2e-6:
+                lxa[i] = a
+    return t, lxa, lxb, vhi
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stress_after_start_picks_each_extreme(order):
+    big, small = (3.4, -0.30, 0.25), (3.1, -0.15, 0.05)
+    pair = (big, small) if order == 0 else (small, big)
+    t, lxa, lxb, vhi = lx_run(*pair)
+    s = harvest.stress(t, lxa, lxb, vhi, 20e-6)
+    assert s["lxb_max_v"] == pytest.approx(3.4)
+    assert s["lxa_min_v"] == pytest.approx(-0.30)
+    assert s["lxa_over_vhi_v"] == pytest.approx(0.25)
+    everything = harvest.stress(t, lxa, lxb, vhi, 0.0)
+    assert everything["lxb_max_v"] == pytest.approx(4.1)
+    assert everything["lxa_over_vhi_v"] == pytest.approx(0.85)
+
+
+def stress_table(with_vchip=True):
+    t, lxa, lxb, vhi = lx_run((3.2, -0.16, 0.1), (3.1, -0.15, 0.05))
+    cols = {"time": t, "v(lxa)": lxa, "v(lxb)": lxb, "v(xdut.xana.vhi)": vhi,
+            "v(vddl)": rail(t, 1.2, 10e-6), "v(vstore)": rail(t, 3.0, 5e-6),
+            "v(m_vdd)": [3.0] * len(t), "v(m_vddl)": [1.2] * len(t), "v(m_vstore)": [3.0] * len(t)}
+    if with_vchip:
+        cols["v(vchip)"] = rail(t, 3.0, 10e-6)
+    return waves.Table(list(cols), cols)
+
+
+def test_stress_figures_start_when_supplies_and_store_are_up():
+    s = post.stress_figures(stress_table())
+    assert s["stress_from_us"] == pytest.approx(9.5, abs=0.05)
+    assert s["lxb_max_v"] == pytest.approx(3.2)
+    assert s["lxa_over_vhi_v"] == pytest.approx(0.1)
+
+
+def test_stress_figures_without_vchip_fails():
+    with pytest.raises(MeasureError):
+        post.stress_figures(stress_table(with_vchip=False))
 
 
 def write(tmp_path, text):
