@@ -92,7 +92,8 @@ XL3 SW3 VDDL VCHIP VSS S3H S3B lsup
 XLR SWR VDDL VHI VSS SRH SRB lsup
 * ---- gate drivers. Non-overlap by the timing stage of each driver (transistor delays):
 *  SW1 turns on ~20 ns after SW3 is off and off ~20 ns after SW3 is on (both edges slow);
-*  SW3 is fast both ways; SW2 and SWR are break-before-make (fast off, ~20 ns slow on).
+*  SW3 is fast both ways; SW2 is fast off and ~5 ns slow on. SWR (drvr) turns on as soon as
+*  LXB leaves VSS after SW2's release, and off fast.
 XD1PN S1PH VHI VSS G1PN drvn ln1=20u lp1=20u
 XD1PP S1PH VHI VSS G1PP drvp ln1=20u lp1=20u
 XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u

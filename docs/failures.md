@@ -53,6 +53,29 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
 - **The block bench's operating point failed at ss_cold** (an unpowered dead-start instance has
   nodes that only leakage defines). Fix: that bench starts from uic with PDH held for 10 us.
 
+### power stage
+- **LXB overshot to 3.5-4.0 V at EXT2's start (blk_pwr, every corner, VSTORE 1.8 and 3.0 V).**
+  SWR's driver (a drvp with a 20 um timing stage) turned SWR on ~5 ns after SW2 let go, so the
+  5-8 mA in the inductor charged LXB's ~2.5 pF at ~3 V/ns until SWR conducted from its drain
+  side at VHI + |Vtp|. With SWR's gate at VHI this happened at VSTORE 1.8 V too. Fix: SWR has
+  its own driver, drvr. Its pull-up lets go as soon as SWR is asserted, and a series pair
+  (enable and LXB-gated NMOS) pulls SWR's gate down once LXB passes an NMOS threshold, that is
+  once SW2 has let go. A slow chain pulls the gate down ~20 ns later as a backup. max V(LXB) is
+  now 2.10-3.22 V in blk_pwr, with 3-15 pJ drawn from the store at the hand-over.
+- **drvr's backup pull-down stayed on 0.3 ns past the pull-up's turn-on at SWR's turn-off**
+  (3 pC more from VHI each extraction). The 20 um input device of the slow chain coupled IN's
+  falling edge into its output, which went 0.9 V below VSS and rose late. Putting the long
+  device under the input device instead shared its channel charge with the output at once and
+  turned the backup on with SW2 still conducting (a 65 mA spike from the store). Fix: the long
+  device sits above the input device with its gate on VH.
+- **SWR leaks from the store in IDLE when VSTORE is within |Vtp| of VCHIP (open).** In
+  blk_pwr at VSTORE 3.0 V, tt and ss_cold, the store gives 9-11 uA through SWR and SW2 after one
+  extraction. In vhi's dead zone VHI sits 0.3-0.6 V below VSTORE, and each extraction's gate
+  charge (SW1's and SWR's gates and drivers, ~15 pC from the 34 pF hold) lowers it by another
+  0.2-0.3 V, while SWR's off level is VHI. The SWR driven by drvp drew 8.6 uA in the same run
+  at tt, so the leak is not new. The same dead zone puts LXA 0.5 V over VHI at EXT1's start
+  (ss_cold, V_P 3.1 V). A fix belongs in vhi (VHI at the top rail) or in SWR's off level.
+
 ### sequencer and its loop with the NVC
 - **Only one extraction, then the harvest stopped (whole circuit).** NRST went low at EXT2's
   start, releasing the old low terminal's NVC switch while SW1 (slowed for the SW1/SW3
@@ -121,6 +144,15 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   corner keeps its fast factoring). It sits in that bench and not in the fixture because only
   the pd bench was re-run with it (its three corners); the fixture-wide setting needs a whole
   CI run to check every bench.
+- **The LX stress figures of the whole-circuit benches came from the bench's start-up.** max
+  V(LXA) - V(VHI) was 0.85 V from the store's precharge at 3 us, while VCHIP still ramped. Fix:
+  measure/post takes max V(LXB), min V(LXA) and max V(LXA) - V(VHI) from the instant VCHIP and
+  VDDL reach 95 % and the store 98 % of their settings (stress_from_us).
+- **blk_pwr's operating point failed at ss_cold and ff_hot with the store and Cp precharged**,
+  and with every source from 0 V the run stopped in its first ns ("timestep too small" at the
+  store's probe). Fix: the bench charges the store and Cp with current pulses over 4 us and
+  uses abstol 1e-12. Where abstol 1e-15 also ran (ss_cold at 3.0 V and ff_hot at 1.8 V, with a
+  longer first step), the figures agree to 0.1 mV.
 - **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
   made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
   straight into its bridge; an 8 ms run takes ~5.7 min.

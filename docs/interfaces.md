@@ -32,8 +32,14 @@ buffer (transistors, on VDDL) and an lsup level shifter.
 | vhi | VCHIP VSTORE VREC VHI | highest-rail selector; hold capacitor at least 10 x the gate charge it serves. |
 | lsup | IN VDDL VH VSS OUT OUTB | VDDL-level IN to 0/VH; no static current; defined under PD. |
 | drvn, drvp | IN VH VSS OUT | tapered drivers for the power switches' gates. |
+| drvr | IN LXB VH VSS OUT | SWR's gate driver, IN high = SWR on (OUT low). The pull-up lets go as IN rises, and OUT is pulled down as soon as LXB passes an NMOS threshold (SW2 has let go), or ~20 ns after IN rises in any case. OUT returns to VH within 2-3 ns of IN falling. LXB carries 0.2 pF of sense gate. |
 | pwr | VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR | SW1P and SW1N: transmission gates VP->LXA and VN->LXA (PMOS gate and well on VHI); SW2 LXB->VSS; SW3 LXA->VSS (about 20 ohm, the zcd's sense resistor); SWR LXB->VSTORE, dynamic bulk. |
 | seq | RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK -> REFEN CMPEN VMEN ZEN PKRST NRST PARK SW1P SW1N SW2 SW3 SWR ARMED VM FAULT | rtl/seq.sv, synthesised to sg13g2_stdcell and run through d_cosim with Verilator; VDDL-level. |
+
+The top, cells/vmsece.spice, holds the power stage (the lsup shifters, drivers and switches of
+SW1P, SW1N, SW2, SW3 and SWR, with their wire loads) as one subcircuit, vmsece_pwr (VP VN LXA
+LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR), so that its block bench holds the same
+instances. GR, SWR's gate, is a port because the benches take the flyback's end from it.
 
 ## Sequencer behaviour
 
