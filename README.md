@@ -53,6 +53,9 @@ signoff/pending with their reason.
 | flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 ns | 0, 0; setup/hold +298.08/+0.342 ns slow, +299.10/+0.115 ns fast | | routed netlist (the flow bench, 4 cores) | met |
 | vmsece_extractions, sece_extractions (project): extractions in period 2 | 2 | 2 (all corners) | | schematic | met |
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
+| protect_lxb, sece_lxb, vmsece_lxb (project): max V(LXB) once the supplies are up | <= 3.6 V | 3.161 V (protect, ss_cold) | protect 3.115 (tt), 3.161 (ss_cold); sece 2.757 (tt); the other corners and vmsece not run since the change | schematic | met where run |
+| pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.216 V (ff_hot, 3.0 V) | 2.102-3.216 V | schematic | met |
+| pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 15.3 pJ (ff_hot, 3.0 V) | 3.0-15.3 pJ | schematic | met |
 
 All figures: `signoff run signoff/vmsece.toml` on a clean clone with an empty HOME (`bash
 .ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted).
@@ -72,8 +75,14 @@ minutes; it takes 81 (docs/failures.md has what was tried).
 
 Other figures printed by the whole-circuit benches (project figures, no row): extractions per
 period 2 at every corner, residual on Cp per extraction at most 0.066 V, mean VCHIP current
-0.20-0.59 uA over the corners, max V(LXB) 3.3-4.1 V (the dead time before SWR turns on: open,
-docs/review.md R4), wake-up to ARMED 365 us.
+0.20-0.59 uA over the corners, wake-up to ARMED 365 us.
+
+The LXB rows come from runs made after SWR got its own driver, drvr, which turns SWR on as soon
+as LXB leaves VSS (`signoff sim signoff/vmsece.toml protect --corner tt,ss_cold`, `... sece
+--corner tt` and `... blk_pwr`, every corner, 2026-12-22). In CI's run above, before that
+change, max V(LXB) was 3.3-4.1 V. The sece run at tt gave pstore_uw 13.29 and ichip_ua 0.329,
+and the protect runs vp_peak_v 3.075 (tt) and 3.080 (ss_cold). The bench blk_pwr takes 11-20 s
+a run (six runs).
 
 
 The bench vmsece at typical shows both modes in each half cycle: voltage-mode conduction into
