@@ -81,8 +81,11 @@ The LXB rows come from runs made after SWR got its own driver, drvr, which turns
 as LXB leaves VSS (`signoff sim signoff/vmsece.toml protect --corner tt,ss_cold`, `... sece
 --corner tt` and `... blk_pwr`, every corner, 2026-12-22). In CI's run above, before that
 change, max V(LXB) was 3.3-4.1 V. The sece run at tt gave pstore_uw 13.29 and ichip_ua 0.329,
-and the protect runs vp_peak_v 3.075 (tt) and 3.080 (ss_cold). The bench blk_pwr takes 11-20 s
-a run (six runs).
+and the protect runs vp_peak_v 3.075 (tt) and 3.080 (ss_cold). drvr turns SWR off 0.4-0.7 ns
+sooner than the drvp it replaces (blk_pwr), and a nominal zcd run at tt, VSTORE 1.8 V (`signoff
+sim signoff/vmsece.toml zcd --corner tt --samples 0`) gave -43.4 ns against -42.9 ns with the
+drvp in the same deck. The zcd row's mismatch runs were not repeated. The bench blk_pwr takes
+11-20 s a run (six runs).
 
 
 The bench vmsece at typical shows both modes in each half cycle: voltage-mode conduction into
