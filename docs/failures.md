@@ -72,8 +72,9 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   blk_pwr at VSTORE 3.0 V, tt and ss_cold, the store gives 9-11 uA through SWR and SW2 after one
   extraction. In vhi's dead zone VHI sits 0.3-0.6 V below VSTORE, and each extraction's gate
   charge (SW1's and SWR's gates and drivers, ~15 pC from the 34 pF hold) lowers it by another
-  0.2-0.3 V, while SWR's off level is VHI. The SWR driven by drvp drew 8.6 uA in the same run
-  at tt, so the leak is not new. The same dead zone puts LXA 0.5 V over VHI at EXT1's start
+  0.2-0.3 V, while SWR's off level is VHI. Fast and hot at VCHIP 2.7 V it is 43 uA. The SWR
+  driven by drvp drew 8.6 uA (tt) and 37 uA (ff_hot, 2.7 V) in the same runs, so the leak is
+  not new. The same dead zone puts LXA 0.5 V over VHI at EXT1's start
   (ss_cold, V_P 3.1 V). A fix belongs in vhi (VHI at the top rail) or in SWR's off level.
 
 ### sequencer and its loop with the NVC
