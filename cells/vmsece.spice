@@ -56,31 +56,14 @@ XLNR NRST VDDL VCHIP VSS NRSTS NRSTB lsup
 * ---- NVC latches' clear: the logic's NRST, and a pulse at every ZEN fall (no CLK edge needed)
 XNCL NRSTB ZENH VCHIP VSS NRSTH nclr
 XLPA PARK VDDL VCHIP VSS PARKH PARKB lsup
-XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
-XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
-XL2 SW2 VDDL VCHIP VSS S2H S2B lsup
-XL3 SW3 VDDL VCHIP VSS S3H S3B lsup
-XLR SWR VDDL VHI VSS SRH SRB lsup
-* ---- gate drivers. Non-overlap by the timing stage of each driver (transistor delays):
-*  SW1 turns on ~20 ns after SW3 is off and off ~20 ns after SW3 is on (both edges slow);
-*  SW3 is fast both ways; SW2 and SWR are break-before-make (fast off, ~20 ns slow on).
-XD1PN S1PH VHI VSS G1PN drvn ln1=20u lp1=20u
-XD1PP S1PH VHI VSS G1PP drvp ln1=20u lp1=20u
-XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
-XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
-XD2 S2H VCHIP VSS G2 drvn ln1=20u
-XD3 S3H VCHIP VSS G3 drvn
-XDR SRH VHI VSS GR drvp ln1=20u
-* ---- power switches
-XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr
+* ---- power stage: shifters, drivers and switches
+XPST VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
 * ---- estimated wire loads: logic nets 10 fF (about 50 um of Metal2), shifted control nets
 *      30 fF (150 um), VREC and VHI 300 fF (long analog routes), pins 1 pF (pad and ESD)
 CWREC VREC VSS 300f
 CWVHI VHI VSS 300f
 CWPP VP VSS 1p
 CWPN VN VSS 1p
-CWLA LXA VSS 1p
-CWLB LXB VSS 1p
 CWST VSTORE VSS 1p
 CWIB IBN VSS 30f
 CWIV IBV VSS 30f
@@ -92,6 +75,32 @@ CWE4 PKRSTH VSS 30f
 CWE5 ZENH VSS 30f
 CWE6 VMENH VSS 30f
 CWE7 PDH VSS 30f
+.ends vmsece_ana
+
+* The power stage on its own, so that its block bench holds the same instances: the shifters,
+* drivers and switches of SW1P, SW1N, SW2, SW3 and SWR with their wire loads. GR, SWR's gate,
+* is a port because the benches take the flyback's end from it.
+.subckt vmsece_pwr VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR
+XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
+XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
+XL2 SW2 VDDL VCHIP VSS S2H S2B lsup
+XL3 SW3 VDDL VCHIP VSS S3H S3B lsup
+XLR SWR VDDL VHI VSS SRH SRB lsup
+* ---- gate drivers. Non-overlap by the timing stage of each driver (transistor delays):
+*  SW1 turns on ~20 ns after SW3 is off and off ~20 ns after SW3 is on (both edges slow);
+*  SW3 is fast both ways; SW2 is fast off and ~5 ns slow on. SWR (drvr) turns on as soon as
+*  LXB leaves VSS after SW2's release, and off fast.
+XD1PN S1PH VHI VSS G1PN drvn ln1=20u lp1=20u
+XD1PP S1PH VHI VSS G1PP drvp ln1=20u lp1=20u
+XD1NN S1NH VHI VSS G1NN drvn ln1=20u lp1=20u
+XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
+XD2 S2H VCHIP VSS G2 drvn ln1=20u
+XD3 S3H VCHIP VSS G3 drvn
+XDR SRH LXB VHI VSS GR drvr
+XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr
+* ---- estimated wire loads: gate nets 50 fF, LX pins 1 pF (pad and ESD)
+CWLA LXA VSS 1p
+CWLB LXB VSS 1p
 CWG1 G1PN VSS 50f
 CWG2 G1PP VSS 50f
 CWG3 G1NN VSS 50f
@@ -99,4 +108,4 @@ CWG4 G1NP VSS 50f
 CWG5 G2 VSS 50f
 CWG6 G3 VSS 50f
 CWG7 GR VSS 50f
-.ends vmsece_ana
+.ends vmsece_pwr
