@@ -1,7 +1,8 @@
 * Shared fixture of the whole-circuit harvest benches (included after the deck's .params).
 * Parameters the deck sets: voc (V), vstore (V, the store's precharge), tbeam (s, the beam's
 * start, a current zero), tpd (s, PD's step; beyond the run for none), pdinit (PD's level
-* before the step as a share of VDDL: 0 = PD rises at tpd, 1 = PD falls at tpd), nclk (CLK
+* before the step as a share of VDDL: 0 = PD rises at tpd, 1 = PD falls at tpd), tpdr (s, PD
+* steps back to its first level; after tpd and beyond the run for none), nclk (CLK
 * periods from 7.6 us, after which CLK stays low: 14 stops it just after ARMED, 1e6 never).
 * Beam: 2 pi fP Cp Voc sin(2 pi fP (t - tbeam)) in parallel with Cp = 18 nF (the bench model).
 * Inductor: 2.2 mH with 17.5 ohm in series (Q = 20 at its 25 kHz resonance with Cp), with a
@@ -42,7 +43,8 @@ RCLK clk_src CLK 1k
 * asynchronous reset released at 20 us, once the supplies are up; PD steps at tpd (see pdinit)
 VRST rst_src 0 PWL(0 0 20u 0 20.02u {vddl})
 RRST rst_src RSTN 1k
-VPD pd_src 0 PWL(0 {pdinit*vddl} {tpd} {pdinit*vddl} {tpd+20n} {(1-pdinit)*vddl})
+VPD pd_src 0 PWL(0 {pdinit*vddl} {tpd} {pdinit*vddl} {tpd+20n} {(1-pdinit)*vddl}
++ {tpdr} {(1-pdinit)*vddl} {tpdr+20n} {pdinit*vddl})
 RPD pd_src PD 1k
 * parameter monitors, so that the post script reads the run's settings from the table
 VMVOC m_voc 0 {voc}

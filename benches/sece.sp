@@ -2,7 +2,7 @@ sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 0.45 ms,
 * Figures: pstore_uw over the second beam period, ichip_ua (mean VCHIP current over it),
 * extractions and FAULTs per period, LX and V_P stress. CLK stops just after ARMED: the
 * harvest must go on with no CLK edge (review R14).
-.param voc=1.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 nclk=14
+.param voc=1.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 tpdr=2 nclk=14
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice

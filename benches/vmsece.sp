@@ -1,7 +1,7 @@
 vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 0.45 ms, second period [3.45, 7.45] ms (VM-SECE), CLK running
 * Figures: gain = P_STORE / (Cp fP Voc^2) over the second beam period, extractions and
 * FAULTs per period, LX and V_P stress, residual on Cp per extraction, mean VCHIP current.
-.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 nclk=1e6
+.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=1 pdinit=0 tpdr=2 nclk=1e6
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice

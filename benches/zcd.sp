@@ -6,7 +6,7 @@ zcd: the real extraction sequence, VSTORE = {vstore}: flyback end against the in
 * shifters and drivers. The sine beam of the fixture is off (voc = 0).
 * Figure: error_ns = flyback end (SWR gate rising through mid-swing) minus the zero of the
 * inductor current.
-.param voc=0 vstore=1.8 tbeam=0 tpd=1 pdinit=0 nclk=1e6
+.param voc=0 vstore=1.8 tbeam=0 tpd=1 pdinit=0 tpdr=2 nclk=1e6
 .param vpre=1.5 tpre=0.45m
 .include cells/nvc.spice
 .include cells/vmdiode.spice

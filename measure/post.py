@@ -2,6 +2,8 @@
 bench's figures as `name = value` lines.
 
     python3 -m measure.post harvest    (vmsece, sece, protect, halfcycle)
+    python3 -m measure.post events     (growup, pdrel)
+    python3 -m measure.post fault      (lopen)
 
 The table (harvest.txt in $SIGNOFF_DIR, or the folder given as the second argument) holds the
 run's settings as monitor columns v(m_voc), v(m_vstore), v(m_tbeam), so the figures use the
@@ -13,7 +15,7 @@ import os
 import sys
 
 from . import harvest, timing
-from .waves import MeasureError, crossings, mean, read_table, value_at
+from .waves import MeasureError, crossings, mean, read_table, value_at, window
 
 CP = 18e-9
 FP = 250.0
@@ -64,16 +66,57 @@ def harvest_figures(tab):
     return out
 
 
+def supplies_up_at(tab):
+    return harvest.supplies_up(tab.t, [
+        (tab["v(vchip)"], tab["v(m_vdd)"][0], 0.95),
+        (tab["v(vddl)"], tab["v(m_vddl)"][0], 0.95),
+        (tab["v(vstore)"], tab["v(m_vstore)"][0], 0.98),
+    ])
+
+
+def event_figures(tab):
+    """Extractions and FAULTs in the second beam period and ARMED at the run's end, for the
+    runs that judge the sequence rather than the energy (a growing beam, a PD release)."""
+    t = tab.t
+    tbeam = tab["v(m_tbeam)"][0]
+    vddl = tab["v(m_vddl)"][0]
+    t1 = tbeam + 3 * PERIOD / 4
+    t2 = t1 + PERIOD
+    if t2 > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"the run ends at {t[-1]:g} s, before the period's end {t2:g} s")
+    zen = tab["v(xdut.zen)"]
+    out = {
+        "extractions_p2": len(crossings(t, zen, vddl / 2, "rise", t1, t2)),
+        "faults_p2": len(crossings(t, tab["v(fault)"], vddl / 2, "rise", t1, t2)),
+        "armed_end": 1 if value_at(t, tab["v(armed)"], t[-1]) > vddl / 2 else 0,
+    }
+    out.update(stress_figures(tab))
+    return out
+
+
+def fault_figures(tab):
+    """A run whose extraction cannot finish: FAULTs, the highest voltage on the beam, LX, VHI
+    and store nodes once the supplies are up, and the store's drop from then to the end."""
+    t = tab.t
+    vddl = tab["v(m_vddl)"][0]
+    start = supplies_up_at(tab)
+    nodes = ["v(vp)", "v(vn)", "v(lxa)", "v(lxb)", "v(xdut.xana.vhi)", "v(vstore)"]
+    highest = max(max(window(t, tab[n], start, t[-1])[1]) for n in nodes)
+    vst = tab["v(vstore)"]
+    return {
+        "faults": len(crossings(t, tab["v(fault)"], vddl / 2, "rise", start, t[-1])),
+        "extractions": len(crossings(t, tab["v(xdut.zen)"], vddl / 2, "rise", start, t[-1])),
+        "node_max_v": highest,
+        "store_drop_mv": 1e3 * (value_at(t, vst, start) - vst[-1]),
+    }
+
+
 def stress_figures(tab):
     """max V(LXB), min V(LXA) and max V(LXA) - V(VHI) from the instant when VCHIP and VDDL
     are at 95 % and the store at 98 % of their settings. Before it the bench's supply ramps
     and store precharge move these nodes, and no extraction has run."""
     t = tab.t
-    start = harvest.supplies_up(t, [
-        (tab["v(vchip)"], tab["v(m_vdd)"][0], 0.95),
-        (tab["v(vddl)"], tab["v(m_vddl)"][0], 0.95),
-        (tab["v(vstore)"], tab["v(m_vstore)"][0], 0.98),
-    ])
+    start = supplies_up_at(tab)
     out = harvest.stress(t, tab["v(lxa)"], tab["v(lxb)"], tab["v(xdut.xana.vhi)"], start)
     out["stress_from_us"] = start * 1e6
     return out
@@ -133,10 +176,10 @@ def pd_figures(tab):
 
 
 def main(argv):
-    modes = {"harvest": harvest_figures, "zcd": zcd_figures, "wakeup": wakeup_figures,
-             "pd": pd_figures}
+    modes = {"harvest": harvest_figures, "events": event_figures, "fault": fault_figures,
+             "zcd": zcd_figures, "wakeup": wakeup_figures, "pd": pd_figures}
     if len(argv) < 2 or argv[1] not in modes:
-        print("usage: python3 -m measure.post harvest|zcd|wakeup|pd [RUN_FOLDER]",
+        print("usage: python3 -m measure.post harvest|events|fault|zcd|wakeup|pd [RUN_FOLDER]",
               file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")

@@ -268,3 +268,93 @@ def test_read_table_missing_file_and_vector(tmp_path):
     tab = waves.read_table(write(tmp_path, "time v(a)\n0 1\n1e-6 2\n"))
     with pytest.raises(MeasureError):
         tab["v(b)"]
+
+
+def sequence_table(faults_at, zen_at, armed_end=True, store_end=3.0, spike=None):
+    # supplies up by 10 us, the beam from 0.45 ms; FAULT and ZEN pulse at the given instants
+    t = ramp(20001, 0.0, 7.5e-3)
+    cols = {"time": t,
+            "v(vchip)": rail(t, 3.0, 10e-6), "v(vddl)": rail(t, 1.2, 10e-6),
+            "v(vstore)": [3.0 if x > 5e-6 else 3.0 * x / 5e-6 for x in t],
+            "v(m_vdd)": [3.0] * len(t), "v(m_vddl)": [1.2] * len(t), "v(m_vstore)": [3.0] * len(t),
+            "v(m_tbeam)": [0.45e-3] * len(t)}
+    cols["v(vstore)"][-1] = store_end
+    pulse = lambda times: [1.2 if any(0 <= x - a < 20e-6 for a in times) else 0.0 for x in t]
+    cols["v(fault)"] = pulse(faults_at)
+    cols["v(xdut.zen)"] = pulse(zen_at)
+    cols["v(armed)"] = [1.2 if (x > 0.4e-3 and (armed_end or x < 7e-3)) else 0.0 for x in t]
+    for n in ("v(vp)", "v(vn)", "v(lxa)", "v(lxb)"):
+        cols[n] = [0.5] * len(t)
+    cols["v(xdut.xana.vhi)"] = [3.0] * len(t)
+    if spike:
+        when, level = spike
+        cols["v(lxa)"] = [level if abs(x - when) < 1e-6 else 0.5 for x in t]
+    return waves.Table(list(cols), cols)
+
+
+def test_event_figures_count_in_the_second_period_only():
+    tab = sequence_table(faults_at=[1.0e-3, 5.0e-3], zen_at=[2.45e-3, 4.45e-3, 6.45e-3])
+    f = post.event_figures(tab)
+    assert f["extractions_p2"] == 2
+    assert f["faults_p2"] == 1
+    assert f["armed_end"] == 1
+    assert post.event_figures(sequence_table([], [], armed_end=False))["armed_end"] == 0
+
+
+def test_event_figures_short_run_fails():
+    tab = sequence_table([], [])
+    short = waves.Table(tab.names, {k: v[:10000] for k, v in tab.cols.items()})
+    with pytest.raises(MeasureError):
+        post.event_figures(short)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fault_figures_highest_node_and_store_drop(order):
+    spikes = [(2.0e-3, 3.9), (3.0e-3, 3.4)]
+    tab = sequence_table(faults_at=[2.6e-3], zen_at=[2.45e-3], store_end=2.99,
+                         spike=spikes[order])
+    f = post.fault_figures(tab)
+    assert f["faults"] == 1
+    assert f["extractions"] == 1
+    assert f["node_max_v"] == pytest.approx(spikes[order][1])
+    assert f["store_drop_mv"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_fault_figures_ignore_the_precharge_and_need_vhi():
+    tab = sequence_table([], [], spike=(3e-6, 5.0))
+    assert post.fault_figures(tab)["node_max_v"] == pytest.approx(3.0)
+    cols = dict(tab.cols)
+    del cols["v(xdut.xana.vhi)"]
+    with pytest.raises(MeasureError):
+        post.fault_figures(waves.Table([n for n in tab.names if n != "v(xdut.xana.vhi)"], cols))
+
+
+def cpu_tree(tmp_path, logs):
+    for rel, text in logs.items():
+        p = tmp_path / rel
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+    return str(tmp_path)
+
+
+def test_cputime_sums_each_bench(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "cputime", os.path.join(os.path.dirname(__file__), "..", "scripts", "cputime.py"))
+    cputime = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cputime)
+    top = cpu_tree(tmp_path, {
+        "vmsece/spec/zcd/tt_1/run.log": "x\nTotal analysis time (seconds) = 30\n",
+        "vmsece/spec/zcd/tt_2/run.log": "Total analysis time (seconds) = 90\n",
+        "vmsece/spec/pkd/tt/run.log": "Total analysis time (seconds) = 12.5\n",
+    })
+    runs = cputime.collect(top)
+    assert sorted(runs["vmsece/zcd"]) == [30.0, 90.0]
+    assert runs["vmsece/pkd"] == [12.5]
+    text = cputime.table(runs)
+    assert "| vmsece/zcd | 2 | 30-90 | 2.0 |" in text
+    assert "| all | 3 | | 2.2 |" in text
+    (tmp_path / "vmsece/spec/pkd/ff/run.log").parent.mkdir(parents=True)
+    (tmp_path / "vmsece/spec/pkd/ff/run.log").write_text("stopped early\n")
+    with pytest.raises(ValueError):
+        cputime.collect(top)
