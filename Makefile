@@ -11,6 +11,7 @@
 #                     prints "failures = N" and "x_outputs = N" (sums of the four runs)
 #   make layout       the drawn core from the kit's PCells (build/layout/core.gds)
 #   make layout-png   redraws docs/img/core_layout.png from that GDS
+#   make crossings    block benches at the crossings of the ranges (outside CI): docs/crossings.md
 #   make clean        removes what these targets built
 
 SHELL      := /bin/bash
@@ -113,6 +114,13 @@ plots:
 	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml vmsece --corner tt)"
 	python3 scripts/plots.py build/signoff/vmsece.sim.sece/spec/sece/tt docs/img/sece_tt.png \
 	  "sece, Voc 1.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml sece --corner tt)"
+
+# ---------------- crossings (outside CI) ----------------
+# Each block's shortest bench at the crossings of the specification's ranges; writes
+# docs/crossings.md (committed, with its generator scripts/crossings.py).
+.PHONY: crossings
+crossings: logic layout
+	python3 scripts/crossings.py -j 4
 
 # ---------------- flow ----------------
 # The sequencer through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) into build/flow/, timed
