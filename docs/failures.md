@@ -48,6 +48,24 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   bias, ratio 13:9: trip -4.9 / -5.2 / -4.1 mV at tt / ss_cold / ff_hot.
 - **Floating gates in the disabled states** (pkd's second stages with CMPEN low, zcd's node B
   with ZEN low). Fix: pulled to VSS in those states.
+- **pkd stopped tracking above ~2.2 V of VREC at VCHIP 2.7 V (ss, 0 C).** Its PMOS pairs run
+  from VCHIP, so VREC above VCHIP less a Vsg and a tail's Vsd left them without headroom, and a
+  SECE half cycle with VSTORE near 3.0 V fired PEAK hundreds of mV late. Fix: a capacitive
+  divider (3 pF over 1.75 pF, k = 0.6, clamped with VREC by PKRST) ahead of both pairs, so VA
+  stays below 1.8 V. In the pkd bench (ten half cycles, peaks 0.1-3.0 V) the 3.0 V peak at
+  ss_cold first gave a 125 mV lag with k = 0.66 (VA 1.97 V) and passed at k = 0.58-0.6.
+- **The divider doubled the pkd's trip in VREC terms.** With the 5:4 comparator the lag reached
+  ~25 mV. Fix: 8:7 (n Vt ln 8/7 ~ 7 mV at VA, ~11 mV of VREC) and a 2:1 qualifier (~35 mV at
+  VA), so that 0.1 V peaks still qualify.
+- **PEAK fired on the rising edge of 0.1 and 0.2 V peaks at ff_hot.** Near VA = 0 the input
+  pairs fell out of saturation against NMOS loads at W/L 0.375 (Vgs larger than the PMOS Vsg
+  at ff, 70 C), and the comparator's offset changed sign below ~40 mV. Fix: loads at W/L 3
+  (12u/4u units, the same area), which lower their Vgs by ~100 mV; no early fire at any
+  corner, the lag rose by ~2 mV.
+- **The tracker overshot a fast step by 4.1 mV at ff_hot** (the row allows 3.5 mV, half the
+  comparator's trip). The charge mirror kept charging VT for the time its internal nodes took
+  to collapse. Fix: XPG at half the mirror's width over length (1:2), 0.7-1.8 mV over the
+  corners; the charging current stays about 3x what the fastest beam's VREC needs.
 
 ### ref
 - **The block bench's operating point failed at ss_cold** (an unpowered dead-start instance has
@@ -102,6 +120,11 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   include, not in listed cells. Fix: seq_cosim is reached by `.include`, not listed.
 - **The stdcell transistor netlist missed CLK edges** with a 2 ns maximum step (gear). A
   numerical error, not a netlist one: with reltol 1e-4 and 0.5 ns steps it counts correctly.
+- **Harvesting stopped with CLK stopped after ARMED** (review R14): the stale-latch flag post
+  and the latches' clear waited for a CLK edge. Fix: cell nclr makes a 0.3-0.5 us pulse on the
+  latches' reset as ZEN falls (transistor delay on a 0.6 pF node), and post clears once both
+  POL are seen low outside an extraction; the CLK clear stays for both latches set in IDLE and
+  for a lost pulse (logic bench cases "no CLK" and "lost pulse"). The NRST timing stage went.
 
 ## Logic flow
 - **OpenROAD's clock-tree step stopped with signal 11** (sta::Sta::checkFanoutPreamble, in
@@ -111,6 +134,14 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   period in IDLE clears it. `make flow` then routes with 0 violations and positive slacks.
 
 ## Benches and measurements
+- **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
+  comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
+  every setting tried (reltol 1e-4 to 1e-3, chgtol 1e-16 to 1e-14, rshunt 1e13, gmin 1e-15);
+  trap failed in one of the two benches. Just before it, the NOR3's internal node between its
+  first two series PMOS was pulled below the next one by the falling input's gate coupling,
+  so that device's drain and source swapped: the likely trigger. Fix: the switching input's
+  PMOS next to the output and the static inputs on top, the usual stack order; the bench then
+  runs at every corner.
 - **The dead-start figure passed with the reference off.** The bench measured settling to the
   run's own final value, and a reference stuck at zero "settled" at 3 pA (found by the planted
   fault ref_kick_wrong_line). Fix: below 5 nA (the design current is 13-35 nA over the corners)
