@@ -1,0 +1,29 @@
+secehi: whole circuit, Voc = 1.3 V, VSTORE = 3.0 V (SECE with VREC peaks near 2.6 V), beam from 0.45 ms, CLK stopped after ARMED
+* Figures: gain over the second beam period, extractions and FAULTs per period. VREC's peaks
+* reach ~2.6 V, above what the pkd's input pairs follow at VCHIP 2.7 V without its attenuator
+* (review R13).
+.param voc=1.3 vstore=3.0 tbeam=0.45m tpd=1 pdinit=0 tpdr=2 nclk=14
+.include cells/nvc.spice
+.include cells/vmdiode.spice
+.include cells/vhi.spice
+.include cells/core.spice
+.include cells/ref.spice
+.include cells/lsup.spice
+.include cells/drvn.spice
+.include cells/drvp.spice
+.include cells/drvr.spice
+.include cells/pwr.spice
+.include cells/nclr.spice
+.include cells/vmsece.spice
+.include benches/harvest_fixture.inc
+XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
+.tran 1u 7.45m 0 5u
+.control
+save time v(vstore) v(vchip) v(vddl) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata harvest.txt v(vstore) v(vchip) v(vddl) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
+rusage time
+.endc
+.end

@@ -134,6 +134,28 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   period in IDLE clears it. `make flow` then routes with 0 violations and positive slacks.
 
 ## Benches and measurements
+- **The sign-off run costs ~3x its CPU budget** (review R18: 150 CPU-minutes for this issue's
+  runs). Measured on one zcd sample at tt, alone on the machine (137 s, 13.2 k time points): 25 %
+  in the 10 us supply ramp, 25 % in the wake-up, 40 % in the extraction's three bursts. In the
+  bursts the steps fall to 1-5 ps for 20-30 ns while the shifters' latch nodes and the drivers'
+  stages switch one after the other; a shifter and driver edge costs ~290 points with the
+  fixture's tolerances (gear, reltol 2e-4, chgtol 1e-16) against ~75 with ngspice's defaults
+  (a 64-edge block bench). The attempts, each on the same zcd sample or on a fixed-seed set:
+  1. chgtol 1e-14 (abstol and reltol either way): 6.5 k accepted points instead of 13.2 k and
+     error_ns within 0.4 ns, but 6 of 22 mismatch samples over the three corners stopped with
+     "timestep too small": in the supply ramp with latches metastable at ~1.2 V ("cause
+     unrecorded"), at a shifter's latch flip, and at a d_cosim output edge (CMPEN's rise at
+     ff_hot), where d_cosim had cut the time step for an output that came more than its delay
+     after the input. d_cosim delays of 2 ns or 2.5 ns, bridge delays of 0.5-1 ns and slower
+     dac edges each cleared one stop and left others.
+  2. An operating point with the supplies already up instead of the ramp: gmin and source
+     stepping fail (the latches have no defined state), and ngspice's transient operating point
+     then costs 34 s, more than the ramp. VDDL first, then VCHIP, then the store stopped at 10 ns.
+  3. Fewer events: CLK stops just after ARMED in sece and halfcycle (10 of the 16 harvest runs;
+     harvesting needs no CLK edge since nclr), and the harvest beams start at 0.45 ms instead of
+     1 ms: an 8 ms sece run fell from 45 k to 28 k points with P_STORE unchanged to 4 digits.
+  The zcd row (120 samples, ~155 CPU-s each on the drawn core's netlist) is still two thirds of
+  the run; the budget stays open in signoff/pending.
 - **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
   comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
   every setting tried (reltol 1e-4 to 1e-3, chgtol 1e-16 to 1e-14, rshunt 1e13, gmin 1e-15);
