@@ -1,37 +1,157 @@
-Second review of the plan: cases and where the design stands
-=============================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (nothing was simulated in that review).
-Each entry says what the case was, how the design answers it, and the run or test that shows it.
+The findings of the plan's review (R1-R12), of the second review of the plan (S1, S2) and of the
+review of the first circuit (R13-R20), each with its failing case, its severity, the fix or the
+reason for none, and the test or run that shows it closed. Rows and benches are those of
+``signoff/vmsece.toml`` and ``signoff/core.toml``; their figures are in the README's results
+table with the run that made them.
 
-1. Both NVC latches set in IDLE, shorting the beam for good
------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-Case. With motion building up from rest, the first small half cycle sets one latch without
-lifting VREC enough for PEAK; the next half cycle drives the other terminal below VSS and sets
-the second latch. Both NVC switches then short Cp, and only an extraction or a time-out pulsed
-NRST, neither of which comes in IDLE: harvesting stays dead until PD is cycled. Every harvesting
-bench starts at constant amplitude from a current zero, so none shows it.
-
-Answer. The sequencer treats POLP and POLN both high in IDLE (outside PARK) as a missed half
-cycle: NRST goes low and PKRST re-clamps the track and VREC until both latches are clear
-(rtl/seq.sv; docs/interfaces.md, "Sequencer behaviour").
-
-Shown by. The logic bench's case "both POL high" (tests/logic/tb_seq.sv, run by ``make
-logic-test``, the sign-off bench ``logic``). The whole-circuit bench whose beam amplitude grows
-from rest is not built yet: it stands in signoff/pending under ``growup``.
-
-2. The sequencer had no reset, and PD cannot serve as one
----------------------------------------------------------
-
-Case. PD rising must let an extraction finish, so the flops that drive SW1, SW2, SW3 and SWR
-keep their state while PD is high. Powered up with C_STORE at 3.0 V, PD high and no CLK yet,
-the flops could wake in EXT2 with SW3 and SWR on and discharge the store through SWR, L and SW3
-with nothing to end it.
-
-Answer. A macro pin RSTN (low = parked) resets every flop of the sequencer asynchronously, with
-no clock: PARK, NRST low, the inductor parked (SW2 and SW3 on), SW1 and SWR off, biases off.
-
-Shown by. The logic reset test (tests/logic/tb_reset.sv): it starts every flop unknown with CLK
-stopped, pulses RSTN, and counts outputs that are X or Z, on the RTL and on the synthesised
-netlist; the figure ``logic.x_outputs`` is 0 (sign-off bench ``logic``).
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - PEAK re-fires after every extraction on an empty Cp (VREC left near Vtp sinks by leakage,
+       the reset track follows it), and a track left high by PD hangs the harvester
+     - serious
+     - PKRST is a level that clamps the track, VA and VREC to VSS after each extraction, through
+       PD and until ARMED; PEAK only once the held value has passed ~60 mV of VREC
+     - rows vmsece_extractions, sece_extractions (2 a period) and vmsece_faults, sece_faults
+       (0); pdrel (PD on the VM plateau, released: ARMED again, 2 extractions, 0 FAULTs)
+   * - R2
+     - VM to SECE hand-off: PEAK starts EXT1 while the pass PMOS still conducts (gain ~1.5)
+     - serious
+     - PEAK blanked while VMON is high; a VM half cycle triggers on VMON falling; the vmdiode is
+       forced off in EXT1, EXT2 and PD; forward turn-off threshold above its 3 sigma offset, with
+       hysteresis
+     - function_typical and function_corners (bench vmsece); logic bench case "PEAK blanked
+       while VMON high" (planted fault peak_not_blanked); vmdiode_mismatch
+   * - R3
+     - The NVC comparators cannot sense their own 3 ohm switch: both switches half on, or a wrong
+       POL shorting a charged Cp
+     - serious
+     - each switch is set on its terminal's dip below VSS (tens of mV) and latched until NRST;
+       POL says which is set; PARK sets both
+     - nvc rows (one latch a half cycle at Voc 0.4, 1.0 and 3.0 V) and nvc_mismatch
+   * - R4
+     - The inductor left floating at an exit, no time base for the non-overlap, a missed ZC
+       building tens of mA
+     - serious
+     - IDLE parks the inductor (SW2 and SW3 on) and every exit returns there; SW3 on before SW1
+       off; non-overlap made by transistor timing stages; EXT2 ends on the ZC level after the
+       dead time; time-outs end in FAULT
+     - lopen (inductor open: FAULT, no node above 3.6 V, store kept); stress figures of every
+       harvest bench
+   * - R5
+     - PD entry parks a charged beam: ~0.5 A through both NVC switches, VN at -0.7 V
+     - serious
+     - PD entry forces one extraction first, then parks; vmdiode EN low holds its gate at VHI
+     - bench pd (PD on the VM plateau: the store's current, extractions after PD); logic bench
+       cases "PD on the VM plateau" and "PD in EXT1"
+   * - R6
+     - ZCD budget and bench: the slope was half the true one, 212-308 ns, and the bench left
+       out SW3, the shifters and VSTORE
+     - serious
+     - designed trip offset that cancels the loop's mean delay; input L 2 um, common centroid;
+       the bench is the real sequence through the logic, shifters, drivers and switches
+     - zcd_flyback_end (20 samples, 3 sigma, both VSTORE ends, every corner, drawn core);
+       zcd_lead (signoff/core.toml)
+   * - R7
+     - ZC undefined when EXT1 starts: EXT2 starts with Cp still charged
+     - serious
+     - ZC = 0 while ZEN is low; a falling ZC counts only after ZC was seen high in EXT1
+     - logic bench case "a falling ZC never seen high is ignored"; residual on Cp printed by
+       the harvest benches (vres_max_v)
+   * - R8
+     - Wake-up on a counter alone; a 1:1000 mirror puts pF on a nA node (150-600 us at ss 0 C)
+     - serious
+     - ARMED needs 12 CLK and BIASOK; start-up kick in the reference; the zcd's bias is a
+       ZEN-gated resistor branch
+     - ref_settle and armed (bench wakeup), ref_deadstart, ref_loop
+   * - R9
+     - Logic leakage unseen (d_cosim draws no current)
+     - serious
+     - bench pd holds the synthesised netlist as the kit's stdcell transistors in its
+       power-down state
+     - logic_leakage (pd.ilogic_na), reported
+   * - R10
+     - POL and VMON are VDDL outputs of blocks with no VDDL pin
+     - minor
+     - VDDL pins and sg13_hv-input down-shift inverters in nvc, vmdiode and core
+     - netlists (docs/interfaces.md)
+   * - R11
+     - The peak-timing loss is ~4 dV / Vpk, not 2 dV / Vpk
+     - minor
+     - budget 5 % at a 25 mV trip
+     - pkd_range (PEAK within 25 mV of each peak, 0.1-3.0 V, every corner)
+   * - R12
+     - VHI sits up to 0.6 V under the top rail when the rails are close
+     - minor
+     - a hold capacitor of at least 10 x the gate charge it serves
+     - protect at ss_cold (VSTORE 3.0 V over VCHIP 2.7 V); the power-stage bench found SWR
+       leaking 9-43 uA from the store in IDLE in that dead zone (open, see signoff/pending)
+   * - S1
+     - A beam growing from rest sets both NVC latches in IDLE and harvesting stays dead
+     - high
+     - both POL high in IDLE takes NRST low for one CLK period and holds PKRST
+     - logic bench case "both POL high"; growup (2 extractions, 0 FAULTs in the second period)
+   * - S2
+     - No reset: powered up with the store charged and PD high, the flops could wake in EXT2
+     - high
+     - RSTN resets every flop asynchronously to the parked state
+     - logic_reset (Icarus, every flop unknown, CLK stopped: 0 unknown outputs)
+   * - R13
+     - pkd stops following VREC above ~2.2 V at VCHIP 2.7 V (ss, 0 C): SECE with VREC peaks
+       of 2.2-3.0 V extracts up to 450 mV below the peak (gain 2.00 at ss_cold)
+     - high
+     - a capacitive divider (k = 0.6) ahead of the PMOS pairs, comparator 8:7, qualifier 2:1,
+       loads at W/L 3
+     - pkd_range, pkd_early, pkd_missed (bench pkd, every corner); secehi (Voc 1.3 V, VSTORE
+       3.0 V: gain, extractions, FAULTs)
+   * - R14
+     - Harvesting needs a CLK edge after every extraction: with CLK stopped after ARMED, Cp
+       ends up shorted with ARMED high and FAULT low
+     - medium
+     - cell nclr clears the NVC latches with a pulse as ZEN falls; the stale-latch flag
+       clears once both POL are low
+     - sece and halfcycle stop CLK after ARMED (sece_extractions 2, sece_faults 0); logic bench
+       cases "no CLK" and "lost pulse"
+   * - R15
+     - Power switches undefined while VDDL is absent: with the store at 3.0 V, SWR and SW2 can
+       both conduct (58 uA drawn in a 1 ms run)
+     - high
+     - a VDDL under-voltage lockout on VCHIP parks every shifter until VDDL is up
+     - vddl_late (VDDL 1 ms late, then lost while armed), blk_vddl
+   * - R16
+     - LXB overshoots to 3.3-4.1 V at EXT2's start, over the 3.6 V rating
+     - medium
+     - SWR's driver (drvr) turns it on once LXB has left VSS after SW2's release, with a slow
+       backup chain
+     - vmsece_lxb, sece_lxb, protect_lxb, pwr_lxb, pwr_handover
+   * - R17
+     - The VM diode's turn-off moves with the corner (18 us early at ff_hot, late at ss_cold)
+     - medium
+     - a faster decision stage once the threshold is crossed
+     - vmd rows at every corner, vmdiode_mismatch
+   * - R18
+     - The sign-off run does not fit CI (~600 CPU-minutes)
+     - high
+     - CLK stopped after ARMED where the run allows it, earlier beams; the budget itself is
+       not met (docs/failures.md has the attempts)
+     - the README's table of CPU time per bench from CI's run; open in signoff/pending
+   * - R19
+     - The peak tracker's stability is not shown
+     - low
+     - none needed in the plan; XPG at 1:2 keeps the step overshoot under half the trip
+     - pkd_tracker (step overshoot, every corner), pkd_step_fires
+   * - R20
+     - Two review tables, a useless NRST driver stage, file headers that summarise
+     - low
+     - this one table; the NRST stage replaced by nclr; new files without headers
+     - reading

@@ -156,4 +156,4 @@ Other targets: `make logic` (synthesis, the Verilator library, the stdcell netli
 | scripts/ | synthesis, the stdcell netlist generator, the flow script, the plot generator |
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
 | signoff/ | the sign-off configuration, the locked limits' copy, and `pending` |
-| docs/ | interfaces, review table, failures; doc/ holds the second review's cases |
+| docs/ | datasheet, interfaces, failures, crossings; doc/design_review.rst holds the one review table |
