@@ -6,7 +6,7 @@
 // that RSTN drives, so RSTN low parks the macro without CLK and no output is unknown after it.
 //
 // State:
-//   wake-up (CLK):  cnt (0..11, saturating), cmpen_q, armed; cleared by down_n
+//   wake-up (CLK):  cnt (0..11, saturating), cmpen_q, armed, nrst_q; cleared by down_n
 //   trigger:        pkf (PEAK rising), vmf (VMON falling), pdf (PD rising); EXT1 = pkf|vmf|pdf
 //   EXT1 -> EXT2:   zcs (ZC seen high in EXT1), ext2 (ZC falling with zcs)
 //   VM mode:        vm_q (VMON seen high in IDLE)
@@ -49,7 +49,7 @@ module seq (
 );
 
   logic [3:0] cnt;
-  logic cmpen_q, armed;
+  logic cmpen_q, armed, nrst_q;
   logic pkf, vmf, pdf, zcs, ext2, vm_q;
   logic tc1, tmo, ft, fa, clr, post;
 
@@ -75,15 +75,19 @@ module seq (
   assign post_n = RSTN & ~clr & ~(~ext & ~POLP & ~POLN); // stale latches cleared
 
   // ---- wake-up: CMPEN after 4 CLK, ARMED after 12 CLK with BIASOK ----
+  // The NVC latches leave reset one CLK after ARMED: PARK's release kicks both beam terminals
+  // ~0.1 V below VSS through the switches' gate capacitance, which would set both latches.
   always_ff @(posedge CLK or negedge down_n)
     if (!down_n) begin
       cnt     <= 4'd0;
       cmpen_q <= 1'b0;
       armed   <= 1'b0;
+      nrst_q  <= 1'b0;
     end else begin
       if (cnt != 4'd11) cnt <= cnt + 4'd1;
       cmpen_q <= cmpen_q | (cnt == 4'd3);
       armed   <= armed | ((cnt == 4'd11) & BIASOK);
+      nrst_q  <= armed;
     end
 
   // ---- triggers of EXT1 ----
@@ -161,14 +165,14 @@ module seq (
   assign VMEN  = idle;
   assign ZEN   = ext;
   assign PKRST = ~armed | (~ext1 & (ext2 | ~ready));
-  assign NRST  = armed & ~tmo & ~clr;   // latches kept through EXT2 (see below)
+  assign NRST  = nrst_q & ~tmo & ~clr;  // latches kept through EXT2 (see below)
   assign PARK  = ~armed;
   assign SW1P  = ext1 & POLN;
   assign SW1N  = ext1 & POLP;
   assign SW2   = ~e2;
   assign SW3   = ~ext1;
   assign SWR   = e2;
-  assign ARMED = armed;
+  assign ARMED = nrst_q;                // flagged once the NVC latches are released too
   assign VM    = vm_q;
   assign FAULT = ft ^ fa;
 

@@ -150,7 +150,8 @@ module tb_seq;
     clks(3);  chk("wake: no CMPEN after 3 CLK", WAKE1);
     clks(1);  chk("wake: CMPEN after 4 CLK", WAKE2);
     clks(7);  chk("wake: not armed after 11 CLK", WAKE2);
-    clks(1);  chk("wake: armed after 12 CLK", IDLE_R);
+    clks(1);  chk("wake: PARK released after 12 CLK, latches still reset", "11 1 0 1 0 0 00 110 0 0 0");
+    clks(1);  chk("wake: latches released and ARMED one CLK later", IDLE_R);
   endtask
 
   // one extraction from EXT1 on; sw1 = "10" (SW1P) or "01" (SW1N)
@@ -327,7 +328,8 @@ module tb_seq;
     PD = 1'b0;
     clks(12); chk("late BIASOK: not armed at 12 CLK", WAKE2);
     wait (BIASOK === 1'b1);
-    clks(1); chk("late BIASOK: armed on the next CLK", IDLE_R);
+    clks(1); chk("late BIASOK: PARK released on the next CLK", "11 1 0 1 0 0 00 110 0 0 0");
+    clks(1); chk("late BIASOK: latches released and ARMED one CLK later", IDLE_R);
     bias_ns = 20000.0;
     PD = 1'b1;
     #1 chk("late BIASOK: PD parks", PARKED0);

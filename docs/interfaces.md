@@ -46,8 +46,9 @@ instances. GR, SWR's gate, is a port because the benches take the flyback's end 
 - RSTN low (asynchronous, no clock needed): parked. PARK=1, NRST=0, SW2=SW3=1, SW1P=SW1N=SWR=0,
   ZEN=0, VMEN=0, CMPEN=0, REFEN=0, PKRST=1, ARMED=0, VM=0, FAULT=0; counters cleared.
 - PD high, settled: the same parked outputs.
-- PD low (wake-up): REFEN=1 at once; CMPEN after 4 CLK; ARMED when 12 CLK have passed and BIASOK
-  is high. At ARMED: PARK=0, NRST=1, VMEN=1: IDLE.
+- PD low (wake-up): REFEN=1 at once; CMPEN after 4 CLK; PARK=0 and VMEN=1 when 12 CLK have
+  passed and BIASOK is high; NRST=1 and ARMED=1 on the next CLK edge, so that the kick of PARK's
+  release on both beam terminals has passed before the NVC latches leave reset: IDLE.
 - IDLE: SW2=SW3=1 (inductor parked), SW1P=SW1N=SWR=0, ZEN=0, VMEN=1. PKRST=1 until exactly one
   of POLP, POLN is high, then PKRST=0 until the extraction. After every extraction (the old
   low terminal's latch is kept through EXT2 and is stale) and whenever both POLP and POLN are
