@@ -120,6 +120,11 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   include, not in listed cells. Fix: seq_cosim is reached by `.include`, not listed.
 - **The stdcell transistor netlist missed CLK edges** with a 2 ns maximum step (gear). A
   numerical error, not a netlist one: with reltol 1e-4 and 0.5 ns steps it counts correctly.
+- **Both NVC latches set at ARMED, and with CLK stopped harvesting never started** (secehi,
+  ss_cold, VSTORE 3.0 V). PARK's release turns both 480 um switches off at once, and their gates'
+  fall kicked VP and VN together to -99 mV, past the comparators' -55 mV trip; the both-set
+  clear needs a CLK edge, and CLK had stopped. Fix: NRST (and the ARMED flag) rise one CLK edge
+  after PARK's release, when the kick has decayed.
 - **Harvesting stopped with CLK stopped after ARMED** (review R14): the stale-latch flag post
   and the latches' clear waited for a CLK edge. Fix: cell nclr makes a 0.3-0.5 us pulse on the
   latches' reset as ZEN falls (transistor delay on a 0.6 pF node), and post clears once both
