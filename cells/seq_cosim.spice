@@ -44,12 +44,14 @@ adut [d_rstn d_pd d_clk d_peak d_vmon d_zc d_polp d_poln d_biasok]
 + seq_cosim_vl
 .model seq_cosim_vl d_cosim simulation="$ROOT/build/logic/seq.so" delay=1n queue_size=64
 
-* edges of 500 ps: the last gate of the logic into one buf_1 input (the buffer restores the edge)
+* edges of 1 ns: the last gate of the logic into one buf_1 input (the buffer restores the edge).
+* With 500 ps edges some runs stopped with "timestep too small" as a dac edge began (the time-out
+* exit of lopen at ff_hot, CMPEN's rise in a zcd sample at ff_hot); 1 ns passed both.
 about [d_refen d_cmpen d_vmen d_zen d_pkrst d_nrst d_park d_sw1p d_sw1n d_sw2 d_sw3 d_swr d_armed d_vm d_fault]
 + [a_refen a_cmpen a_vmen a_zen a_pkrst a_nrst a_park a_sw1p a_sw1n a_sw2 a_sw3 a_swr a_armed a_vm a_fault]
 + seq_cosim_dac
 .model seq_cosim_dac dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} input_load=1e-15
-+ t_rise=500p t_fall=500p
++ t_rise=1n t_fall=1n
 
 * ---- outputs: buf_1 each; the next stage is an lsup input (two small gates), within a buf_1's drive
 xo_refen  REFEN  a_refen  VDDL VSS sg13g2_buf_1   $ drives the lsup of ref's PDH
