@@ -48,6 +48,7 @@ WELL_OVER = 620
 TAP_W = 450
 RING_GAP = 500
 RING = RING_GAP + TAP_W
+STRAP_GAP = 1500      # a capacitor's two straps
 
 # high-impedance nets, which get their wires away from the others
 QUIET = set()
@@ -131,6 +132,7 @@ class Canvas:
 # ELEMENTS
 class Element:
     well = None
+    name = None
 
     def __init__(self, width, height):
         self.width = width
@@ -424,7 +426,9 @@ def choose_trunks(spans, wanted):
     return trunks
 
 
-def route(canvas, rows, ports):
+def route(canvas, rows, ports, anchors):
+    # An anchor is a row whose channel a net's trunk must reach with no pin there (a
+    # capacitor's strap).
     channels = {}
     for index, row in enumerate(rows):
         row.locate(0)
@@ -439,8 +443,9 @@ def route(canvas, rows, ports):
 
     spans, wanted = {}, {}
     for net, where in channels.items():
-        if len(where) > 1 or net in ports:
-            spans[net] = (min(where), max(where))
+        if len(where) > 1 or net in ports or net in anchors:
+            reach = list(where) + anchors.get(net, [])
+            spans[net] = (min(reach), max(reach))
             xs = sorted(x for xs in where.values() for x in xs)
             wanted[net] = xs[len(xs) // 2]
     trunks = choose_trunks(spans, wanted)
@@ -491,47 +496,48 @@ def route(canvas, rows, ports):
         if net in ports:
             canvas.box(METAL3_PIN, x - TRACK // 2, max(ys) - 150, x + TRACK // 2, max(ys) + 150)
             canvas.label(METAL3_PIN, x, max(ys), net)
-    return trunks, {net: (min(ys), max(ys)) for net, ys in landings.items()}
+    tops = [row.y - row.foot() for row in rows]
+    return trunks, {net: (min(ys), max(ys)) for net, ys in landings.items()}, tops
 
 
-# HOLD CAPACITOR
-def draw_capacitor(canvas, params, top_net, bottom_net, trunks, spans, right):
-    # Laid over the rows (its bottom plate shields them): the top plate drops through TopVia1
-    # and a Metal4 strap onto its net's trunk, the bottom plate through a Metal5 tab and a
-    # second strap onto the other trunk.
+# CAPACITORS
+def draw_capacitor(canvas, params, nets, trunks, spans, x, strap):
+    # Laid over the rows: the top plate drops through TopVia1 and a Metal4 strap onto its
+    # net's trunk, the bottom plate through a Metal5 tab and a second strap onto the other
+    # trunk. Both straps lie under the plate's lower left corner, in the channel given.
     cell = canvas.pcell("cmim", {"w": params["w"], "l": params["l"]})
-    low, high = spans[top_net]
-    strap_top = (low + high) // 20 * 10
-    x = (right - cell.bbox().right) // 10 * 10
-    y = strap_top + 2800
+    x -= cell.bbox().left
+    y = strap + 2800
     canvas.place(cell, x, y)
-    strap_bottom = strap_top - 1500
-    if not spans[bottom_net][0] < strap_bottom < spans[bottom_net][1]:
-        raise SystemExit("the capacitor's bottom strap misses its trunk")
 
     xt = x + 3000
-    canvas.box(TOPMETAL1, xt - 1000, strap_top - 900, xt + 1000, y + 1500)
-    canvas.cut(TOPVIA1, xt, strap_top, 420)
-    canvas.cut(METAL5, xt, strap_top, 1000)
+    canvas.box(TOPMETAL1, xt - 1000, strap - 900, xt + 1000, y + 1500)
+    canvas.cut(TOPVIA1, xt, strap, 420)
+    canvas.cut(METAL5, xt, strap, 1000)
     xb = x + 8000
-    canvas.box(METAL5, xb - 500, strap_bottom - 500, xb + 500, y)
-    for xs, ys, net in ((xt, strap_top, top_net), (xb, strap_bottom, bottom_net)):
+    canvas.box(METAL5, xb - 500, strap - STRAP_GAP - 500, xb + 500, y)
+    for xs, ys, net in ((xt, strap, nets[0]), (xb, strap - STRAP_GAP, nets[1])):
         canvas.cut(VIA4, xs, ys, VIA)
         canvas.cut(METAL4, xs, ys, 310)
         xn = trunks[net]
         canvas.box(METAL4, min(xs, xn) - 155, ys - 155, max(xs, xn) + 155, ys + 155)
         canvas.cut(VIA3, xn, ys, VIA)
         canvas.cut(METAL3, xn, ys, 310)
-    return x + cell.bbox().left
+        low, high = spans[net]
+        canvas.box(METAL3, xn - TRACK // 2, min(low - 350, ys), xn + TRACK // 2, max(high + 350, ys))
+    return cell.bbox().moved(x, y)
 
 
 # PARTS
-# A row is a list of segments, a segment (ring net or None, items). An item is an instance
-# name, ("dummy", instance it copies, rail), ("bent", instance, bends) or ("tap", net,
-# height in um).
+# A row is a list of segments, or ("array", segments) for a row of a matched array. A segment
+# is (ring net or None, items). An item is an instance name, ("dummy", instance it copies,
+# rail), ("bent", instance, bends) or ("tap", net, height in um).
 def build_rows(canvas, devices, prefix, table):
     rows = []
     for segments in table:
+        array = segments[0] == "array"
+        if array:
+            segments = segments[1]
         built = []
         for ring, items in segments:
             elements = []
@@ -548,8 +554,9 @@ def build_rows(canvas, devices, prefix, table):
                     model, nets, params = devices.pop(prefix + item)
                     kind = Mos if model.startswith("sg13_hv") else Resistor
                     elements.append(kind(canvas, model, nets, params))
+                    elements[-1].name = prefix + item
             built.append(Segment(elements, ring))
-        rows.append(built)
+        rows.append((built, array))
     return rows
 
 
@@ -600,48 +607,72 @@ def zcd_rows(canvas, devices):
 
 
 def pkd_rows(canvas, devices):
-    QUIET.add("XP.VT")
-    # comparator inputs on a 3 x 3 grid, C2 C1 C2 / C1 C2 C1 / C2 C1 C2, one ring a row
-    grid = [["XC2A", "XC1A", "XC2B"], ["XC1B", "XC2C", "XC1C"], ["XC2D", "XC1D", "XC2E"]]
+    QUIET.update({"XP.VA", "XP.VT"})
+    # Comparator inputs on a 3 x 5 checkerboard, 8 C2 units on the corners and 7 C1 units with
+    # the middle one, so that both centroids fall on the middle unit. The tracker pair, its
+    # loads and the comparator's loads are cross-quads. Each matched row has its own ring and
+    # a dummy at each end.
+    grid = [["XC2A", "XC1A", "XC2B", "XC1B", "XC2C"],
+            ["XC1C", "XC2D", "XC1D", "XC2E", "XC1E"],
+            ["XC2F", "XC1F", "XC2G", "XC1G", "XC2H"]]
+    beside = [
+        [(None, [("tap", "VSS", 1), "XKV", "XKA", "XKR", ("tap", "VSS", 1)])],
+        [(None, [("tap", "XP.TA3", 2), "XQ2", "XQ1"])],
+        [(None, [("tap", "VCHIP", 1), "XPF", "XPG", ("tap", "VCHIP", 1)])],
+    ]
     table = [
-        [("XP.TA1", [("dummy", "XMA", "XP.TA1"), "XMA", "XMB", ("dummy", "XMA", "XP.TA1")])],
-        *[[("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])]
-          for units in grid],
-        [(None, [("tap", "VCHIP", 4), "XMT1", "XMT2", "XMT3", ("tap", "VCHIP", 4), "XCL1", "XQL1",
-                 "XPF", "XPG", ("tap", "VCHIP", 4)])],
-        [(None, [("tap", "XP.TA3", 4), "XQ2", "XQ1"])],
+        [(None, [("tap", "VCHIP", 1), "XMT3", "XCL1", "XQL1", ("tap", "VCHIP", 1)])],
         [(None, [("tap", "VCHIP", 1), "XCU1", "XQU1", "XIEP.XP", "XIPX.XP", "XNOR.XPA", "XNOR.XPB",
                  "XNOR.XPC", ("tap", "VCHIP", 1)]),
          (None, [("tap", "VDDL", 4), "XOPK.XP"])],
-        [("VSS", [("dummy", "XNA", "VSS"), "XNA", "XNB", ("dummy", "XNA", "VSS")])],
-        [("VSS", [("dummy", "XNA", "VSS"), "XCN2", "XCN1", ("dummy", "XNA", "VSS")])],
-        [(None, [("tap", "VSS", 2), "XMD", "XNE", "XCS1", "XQS1", "XQN2", "XQN1", "XC1D0", "XQ1D0",
-                 ("tap", "VSS", 2), "XKV", "XKR", "XIEP.XN", "XNOR.XNA", "XNOR.XNB", "XNOR.XNC",
-                 "XIPX.XN", "XOPK.XN", ("tap", "VSS", 2)])],
+        [(None, [("tap", "VSS", 1), "XIEP.XN", "XNOR.XNA", "XNOR.XNB", "XNOR.XNC", "XIPX.XN",
+                 "XOPK.XN", ("tap", "VSS", 1)])],
+        *[("array", [("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])]
+                    + side) for units, side in zip(grid, beside)],
+        ("array", [("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMA1", "XMB1", ("dummy", "XMA1", "XP.TA1")]),
+                   (None, [("tap", "VCHIP", 4), "XMT1", "XMT2", ("tap", "VCHIP", 4)])]),
+        ("array", [("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMB2", "XMA2", ("dummy", "XMA1", "XP.TA1")]),
+                   (None, [("tap", "VSS", 1), "XMD", "XNE", ("tap", "VSS", 1)])]),
+        ("array", [("VSS", [("dummy", "XNA1", "VSS"), "XNA1", "XNB1", ("dummy", "XNA1", "VSS")]),
+                   ("VSS", [("dummy", "XNA1", "VSS"), "XCN2A", "XCN1A", ("dummy", "XNA1", "VSS")]),
+                   (None, [("tap", "VSS", 1), "XCS1", "XQS1", "XC1D0", ("tap", "VSS", 1)])]),
+        ("array", [("VSS", [("dummy", "XNA1", "VSS"), "XNB2", "XNA2", ("dummy", "XNA1", "VSS")]),
+                   ("VSS", [("dummy", "XNA1", "VSS"), "XCN1B", "XCN2B", ("dummy", "XNA1", "VSS")]),
+                   (None, [("tap", "VSS", 1), "XQN2", "XQN1", "XQ1D0", ("tap", "VSS", 1)])]),
     ]
     return build_rows(canvas, devices, "XP.", table)
 
 
 # FLOORPLAN
+# attenuator and hold capacitors: the instance whose row's channel takes their straps, and
+# the side of the core that they line up with
+CAPACITORS = {"XP.XCA": ("XP.XMB2", "right"), "XP.XCB": ("XP.XMB2", "left"),
+              "XP.XCT": ("XP.XKV", "left")}
+
 # Each part row goes into the first row of the core that still has room for it. The zcd is
 # packed first, among rows of its own, so that its fast nodes stay short; the others may then
-# fill any row.
+# fill any row. A row of a matched array starts a new row of the core, so that the array's
+# rows stay together, and the rows of arrays line up on their left edge.
 WIDTH = 90000
 
 
 def pack(parts):
     shelves = []
     for index, rows in enumerate(parts):
-        for segments in rows:
+        for segments, array in rows:
             width = Row(segments).width
-            for shelf in shelves:
+            for shelf in [] if array else shelves:
                 if shelf[0] + GAP_WELL + width <= WIDTH and (index > 0 or shelf[2] == 0):
                     shelf[0] += GAP_WELL + width
                     shelf[1].extend(segments)
                     break
             else:
-                shelves.append([width, list(segments), index])
-    return [Row(segments) for _, segments, _ in shelves]
+                shelves.append([width, list(segments), index, array])
+    rows = []
+    for _, segments, _, array in shelves:
+        rows.append(Row(segments))
+        rows[-1].array = array
+    return rows
 
 
 def main(netlist, out):
@@ -654,18 +685,35 @@ def main(netlist, out):
 
     parts = [("XZ", zcd_rows), ("XB", bias_rows), ("XP", pkd_rows)]
     rows = pack([part(canvas, devices) for prefix, part in parts if prefix in instances])
-    capacitors = [n for n in devices if devices[n][0] == "cap_cmim"]
-    held = {n: devices.pop(n) for n in capacitors}
+    held = {n: devices.pop(n) for n in CAPACITORS if n in devices}
     if devices:
         raise SystemExit("not placed: " + " ".join(sorted(devices)))
 
     width = max(row.width for row in rows)
+    aligned = max((row.width for row in rows if row.array), default=0)
     for row in rows:
-        row.move((width - row.width) // 2)
-    trunks, spans = route(canvas, rows, subckts["core"]["ports"])
-    right = width
-    for _, nets, params in held.values():
-        right = draw_capacitor(canvas, params, nets[0], nets[1], trunks, spans, right) - 2000
+        row.move((width - (aligned if row.array else row.width)) // 2)
+    where = {e.name: index for index, row in enumerate(rows)
+             for s in row.segments for e in s.elements if e.name}
+    anchors = {}
+    for name, (_, nets, _) in held.items():
+        for net in nets:
+            anchors.setdefault(net, []).append(where[CAPACITORS[name][0]])
+    trunks, spans, tops = route(canvas, rows, subckts["core"]["ports"], anchors)
+
+    # Capacitors whose straps share a channel take alternate levels, 750 nm apart.
+    plates, shared = [], {}
+    for name, (_, nets, params) in held.items():
+        anchor, side = CAPACITORS[name]
+        index = where[anchor]
+        strap = tops[index] - shared.get(index, 0)
+        shared[index] = shared.get(index, 0) + STRAP_GAP // 2
+        size = canvas.pcell("cmim", {"w": params["w"], "l": params["l"]}).bbox().width()
+        x = 0 if side == "left" else width - size
+        plates.append(draw_capacitor(canvas, params, nets, trunks, spans, x, strap))
+    for a, b in itertools.combinations(plates, 2):
+        if a.overlaps(b):
+            raise SystemExit("capacitors overlap")
 
     frame = canvas.top.bbox()
     canvas.box(THICKOX, frame.left - 500, frame.bottom - 500, frame.right + 500, frame.top + 500)
