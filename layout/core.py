@@ -52,6 +52,8 @@ STRAP_GAP = 1500      # a capacitor's two straps
 
 # high-impedance nets, which get their wires away from the others
 QUIET = set()
+# nets whose tracks lie next to their rows and whose trunks are placed first, in this order
+NEAR = []
 
 
 def um(value):
@@ -386,10 +388,14 @@ def clearance(upper, lower):
 
 
 # ROUTING
+def rank(net):
+    return NEAR.index(net) if net in NEAR else len(NEAR)
+
+
 def assign_tracks(intervals):
     # A quiet net has a track of its own with an empty track on each side.
     ends, assigned, alone = [], {}, set()
-    for net, (left, right) in sorted(intervals.items(), key=lambda item: item[1]):
+    for net, (left, right) in sorted(intervals.items(), key=lambda item: (rank(item[0]), item[1])):
         for index, end in enumerate(ends):
             if net not in QUIET and index not in alone and left >= end + TRACK_GAP:
                 ends[index] = right
@@ -412,7 +418,7 @@ def assign_tracks(intervals):
 def choose_trunks(spans, wanted):
     # a quiet net's trunk keeps the columns beside it free
     columns, trunks = {}, {}
-    for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
+    for net in sorted(spans, key=lambda n: (rank(n), spans[n][0] - spans[n][1])):
         low, high = spans[net]
         base = int(round(wanted[net] / PITCH))
         reach = (-1, 0, 1) if net in QUIET else (0,)
@@ -459,20 +465,24 @@ def route(canvas, rows, ports, anchors):
                 intervals[net] = (min(xs) - 450, max(xs) + 450)
         plans.append((intervals,) + assign_tracks(intervals))
 
-    # rows from the top down; each channel lies under its row
-    y = 0
+    # Rows go from the top down, each channel under its row. The rows of an array lie at one
+    # pitch, so that a centroid between them stays where the table puts it.
+    pitches = []
+    for index in range(len(rows) - 1):
+        row, lower, offsets = rows[index], rows[index + 1], plans[index][2]
+        depth = row.foot() + (offsets[-1] if offsets else 0) + MARGIN + (RING if lower.ring else 0)
+        pitches.append(lower.height + max(depth, row.below() + clearance(row, lower) + lower.above()))
+    for array in {row.array for row in rows} - {None}:
+        inside = [i for i in range(len(rows) - 1) if rows[i].array == rows[i + 1].array == array]
+        for i in inside:
+            pitches[i] = max(pitches[j] for j in inside)
+    bottom = -rows[0].height
     levels = []
     for index, row in enumerate(rows):
-        row.locate(y - row.height)
-        first = row.y - row.foot()
-        offsets = plans[index][2]
-        levels.append([first - offset for offset in offsets])
-        if index + 1 < len(rows):
-            lower = rows[index + 1]
-            last = first - (offsets[-1] if offsets else 0)
-            y = min(last - MARGIN - (RING if lower.ring else 0),
-                    row.y - row.below() - clearance(row, lower) - lower.above())
+        row.locate(bottom)
+        levels.append([row.y - row.foot() - offset for offset in plans[index][2]])
         row.draw(canvas)
+        bottom -= pitches[index] if index < len(pitches) else 0
 
     landings = {}
     for index, row in enumerate(rows):
@@ -529,34 +539,33 @@ def draw_capacitor(canvas, params, nets, trunks, spans, x, strap):
 
 
 # PARTS
-# A row is a list of segments, or ("array", segments) for a row of a matched array. A segment
-# is (ring net or None, items). An item is an instance name, ("dummy", instance it copies,
-# rail), ("bent", instance, bends) or ("tap", net, height in um).
+# A table lists rows and arrays. A row is a list of segments, an array ("array", rows) the rows
+# of matched devices. A segment is (ring net or None, items). An item is an instance name,
+# ("dummy", instance it copies, rail), ("bent", instance, bends) or ("tap", net, height in um).
 def build_rows(canvas, devices, prefix, table):
     rows = []
-    for segments in table:
-        array = segments[0] == "array"
-        if array:
-            segments = segments[1]
-        built = []
-        for ring, items in segments:
-            elements = []
-            for item in items:
-                if isinstance(item, tuple) and item[0] == "dummy":
-                    model, _, params = DEVICES[prefix + item[1]]
-                    elements.append(Mos(canvas, model, [item[2]] * 4, params))
-                elif isinstance(item, tuple) and item[0] == "bent":
-                    model, nets, params = devices.pop(prefix + item[1])
-                    elements.append(Resistor(canvas, model, nets, bent(params, item[2])))
-                elif isinstance(item, tuple):
-                    elements.append(Tap(item[1], um(item[2])))
-                else:
-                    model, nets, params = devices.pop(prefix + item)
-                    kind = Mos if model.startswith("sg13_hv") else Resistor
-                    elements.append(kind(canvas, model, nets, params))
-                    elements[-1].name = prefix + item
-            built.append(Segment(elements, ring))
-        rows.append((built, array))
+    for number, entry in enumerate(table):
+        array = f"{prefix}{number}" if entry[0] == "array" else None
+        for segments in entry[1] if array else [entry]:
+            built = []
+            for ring, items in segments:
+                elements = []
+                for item in items:
+                    if isinstance(item, tuple) and item[0] == "dummy":
+                        model, _, params = DEVICES[prefix + item[1]]
+                        elements.append(Mos(canvas, model, [item[2]] * 4, params))
+                    elif isinstance(item, tuple) and item[0] == "bent":
+                        model, nets, params = devices.pop(prefix + item[1])
+                        elements.append(Resistor(canvas, model, nets, bent(params, item[2])))
+                    elif isinstance(item, tuple):
+                        elements.append(Tap(item[1], um(item[2])))
+                    else:
+                        model, nets, params = devices.pop(prefix + item)
+                        kind = Mos if model.startswith("sg13_hv") else Resistor
+                        elements.append(kind(canvas, model, nets, params))
+                        elements[-1].name = prefix + item
+                built.append(Segment(elements, ring))
+            rows.append((built, array))
     return rows
 
 
@@ -607,14 +616,20 @@ def zcd_rows(canvas, devices):
 
 
 def pkd_rows(canvas, devices):
-    QUIET.update({"XP.VA", "XP.VT"})
-    # Comparator inputs on a 3 x 5 checkerboard, 8 C2 units on the corners and 7 C1 units with
-    # the middle one, so that both centroids fall on the middle unit. The tracker pair, its
-    # loads and the comparator's loads are cross-quads. Each matched row has its own ring and
-    # a dummy at each end.
-    grid = [["XC2A", "XC1A", "XC2B", "XC1B", "XC2C"],
-            ["XC1C", "XC2D", "XC1D", "XC2E", "XC1E"],
-            ["XC2F", "XC1F", "XC2G", "XC1G", "XC2H"]]
+    # Every fF on C1, the comparator's high-impedance output, delays PEAK by about 0.2 mV of
+    # VREC, and N falls by ~0.4 V after each peak and drags VT with it. Both nets therefore
+    # keep their wires apart from the others, and C1 takes the track next to each row.
+    QUIET.update({"XP.VA", "XP.VT", "XP.C1", "XP.N"})
+    NEAR.append("XP.C1")
+    # Comparator inputs in a 3 x 5 array, 8 C2 units on the corners and 7 C1 units on the
+    # middle row and column, so that both centroids fall on the middle unit and C1 needs a
+    # single track and a short trunk. Its loads are a cross-quad on the rows above, placed
+    # under the middle column. The tracker pair and its loads are cross-quads on the rows
+    # below, the loads to the left, so that N and VT meet in few places. Each matched row has
+    # its own ring and a dummy at each end.
+    grid = [["XC2A", "XC2B", "XC1A", "XC2C", "XC2D"],
+            ["XC1B", "XC1C", "XC1D", "XC1E", "XC1F"],
+            ["XC2E", "XC2F", "XC1G", "XC2G", "XC2H"]]
     beside = [
         [(None, [("tap", "VSS", 1), "XKV", "XKA", "XKR", ("tap", "VSS", 1)])],
         [(None, [("tap", "XP.TA3", 2), "XQ2", "XQ1"])],
@@ -627,18 +642,22 @@ def pkd_rows(canvas, devices):
          (None, [("tap", "VDDL", 4), "XOPK.XP"])],
         [(None, [("tap", "VSS", 1), "XIEP.XN", "XNOR.XNA", "XNOR.XNB", "XNOR.XNC", "XIPX.XN",
                  "XOPK.XN", ("tap", "VSS", 1)])],
-        *[("array", [("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])]
-                    + side) for units, side in zip(grid, beside)],
-        ("array", [("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMA1", "XMB1", ("dummy", "XMA1", "XP.TA1")]),
-                   (None, [("tap", "VCHIP", 4), "XMT1", "XMT2", ("tap", "VCHIP", 4)])]),
-        ("array", [("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMB2", "XMA2", ("dummy", "XMA1", "XP.TA1")]),
-                   (None, [("tap", "VSS", 1), "XMD", "XNE", ("tap", "VSS", 1)])]),
-        ("array", [("VSS", [("dummy", "XNA1", "VSS"), "XNA1", "XNB1", ("dummy", "XNA1", "VSS")]),
-                   ("VSS", [("dummy", "XNA1", "VSS"), "XCN2A", "XCN1A", ("dummy", "XNA1", "VSS")]),
-                   (None, [("tap", "VSS", 1), "XCS1", "XQS1", "XC1D0", ("tap", "VSS", 1)])]),
-        ("array", [("VSS", [("dummy", "XNA1", "VSS"), "XNB2", "XNA2", ("dummy", "XNA1", "VSS")]),
-                   ("VSS", [("dummy", "XNA1", "VSS"), "XCN1B", "XCN2B", ("dummy", "XNA1", "VSS")]),
-                   (None, [("tap", "VSS", 1), "XQN2", "XQN1", "XQ1D0", ("tap", "VSS", 1)])]),
+        ("array", [
+            [(None, [("tap", "VSS", 1), "XQS1", "XQN2", "XQN1", "XQ1D0", ("tap", "VSS", 1)]),
+             ("VSS", [("dummy", "XCN2A", "VSS"), "XCN2A", "XCN1A", ("dummy", "XCN2A", "VSS")]),
+             (None, [("tap", "VSS", 1), "XCS1", "XC1D0", ("tap", "VSS", 1)])],
+            [(None, [("tap", "VCHIP", 4), "XMT1", "XMT2", ("tap", "VCHIP", 4)]),
+             ("VSS", [("dummy", "XCN2A", "VSS"), "XCN1B", "XCN2B", ("dummy", "XCN2A", "VSS")])],
+        ]),
+        ("array", [[("XP.TA2", [("dummy", "XC1A", "XP.TA2")] + units + [("dummy", "XC1A", "XP.TA2")])]
+                   + side for units, side in zip(grid, beside)]),
+        ("array", [
+            [("VSS", [("dummy", "XNA1", "VSS"), "XNA1", "XNB1", ("dummy", "XNA1", "VSS")]),
+             ("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMA1", "XMB1", ("dummy", "XMA1", "XP.TA1")]),
+             (None, [("tap", "VSS", 1), "XMD", "XNE", ("tap", "VSS", 1)])],
+            [("VSS", [("dummy", "XNA1", "VSS"), "XNB2", "XNA2", ("dummy", "XNA1", "VSS")]),
+             ("XP.TA1", [("dummy", "XMA1", "XP.TA1"), "XMB2", "XMA2", ("dummy", "XMA1", "XP.TA1")])],
+        ]),
     ]
     return build_rows(canvas, devices, "XP.", table)
 
@@ -646,8 +665,8 @@ def pkd_rows(canvas, devices):
 # FLOORPLAN
 # attenuator and hold capacitors: the instance whose row's channel takes their straps, and
 # the side of the core that they line up with
-CAPACITORS = {"XP.XCA": ("XP.XMB2", "right"), "XP.XCB": ("XP.XMB2", "left"),
-              "XP.XCT": ("XP.XKV", "left")}
+CAPACITORS = {"XP.XCA": ("XP.XMB2", "right"), "XP.XCB": ("XP.XCN1B", "right"),
+              "XP.XCT": ("XP.XC1G", "left")}
 
 # Each part row goes into the first row of the core that still has room for it. The zcd is
 # packed first, among rows of its own, so that its fast nodes stay short; the others may then
@@ -661,7 +680,7 @@ def pack(parts):
     for index, rows in enumerate(parts):
         for segments, array in rows:
             width = Row(segments).width
-            for shelf in [] if array else shelves:
+            for shelf in shelves if array is None else []:
                 if shelf[0] + GAP_WELL + width <= WIDTH and (index > 0 or shelf[2] == 0):
                     shelf[0] += GAP_WELL + width
                     shelf[1].extend(segments)
@@ -690,9 +709,9 @@ def main(netlist, out):
         raise SystemExit("not placed: " + " ".join(sorted(devices)))
 
     width = max(row.width for row in rows)
-    aligned = max((row.width for row in rows if row.array), default=0)
+    aligned = max((row.width for row in rows if row.array is not None), default=0)
     for row in rows:
-        row.move((width - (aligned if row.array else row.width)) // 2)
+        row.move((width - (row.width if row.array is None else aligned)) // 2)
     where = {e.name: index for index, row in enumerate(rows)
              for s in row.segments for e in s.elements if e.name}
     anchors = {}
