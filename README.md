@@ -91,22 +91,34 @@ schematic; docs/img/sece_tt.png is the same for the bench sece.)
 The core (core_pkd, core_zcd, core_bias) is drawn by layout/core.py (`make layout`) from the
 kit's PCells. Each subcircuit's devices are placed in rows named in a table, with dummies at the
 ends of the matched rows: the zcd's 10 input and 12 reference units alternate in two halves, the
-pkd's 4:5 comparator pair sits on a 3 x 3 common-centroid grid, and matched rows have guard
-rings. Gates are strapped under each row, every terminal drops on Metal1 into the channel
-below, where Metal2 tracks run, and Metal3 trunks join the channels. The pkd's hold capacitor
-lies over the rows. `signoff run signoff/core.toml` checks DRC, LVS and the C-only extraction
-and holds the extracted core to one row of its own:
+pkd's 7:8 comparator units sit in a 3 x 5 common-centroid array, its tracker pair and both load
+pairs are cross-quads, and matched rows have guard rings. Gates are strapped under each row,
+every terminal drops on Metal1 into the channel below, where Metal2 tracks run, and Metal3
+trunks join the channels. The pkd's attenuator and hold capacitors lie over the rows.
+`signoff run signoff/core.toml` checks DRC, LVS and the C-only extraction and holds the
+extracted core to one row of its own:
 
 | row or check | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| zcd_lead: ZC rising minus the zero of LXA in EXT2, VSTORE 1.8 / 3.0 V (bench core_zcd) | +-200 ns | -41.9 / +17.2 ns | -21.8 / +36.4 ns | -47.5 / +7.6 ns | extracted layout |
+| zcd_lead: ZC rising minus the zero of LXA in EXT2, VSTORE 1.8 / 3.0 V (bench core_zcd) | +-200 ns | -43.1 / +16.4 ns | -23.0 / +35.6 ns | -48.5 / +6.9 ns | extracted layout |
 | the same bench on the schematic (`--schematic`, tt only) | | -51.0 / +10.7 ns | | | schematic |
-| DRC (the kit's KLayout deck), LVS (Magic, netgen) | 0, match | 0, 115 devices and 14 ports | | | layout |
-| area, wiring capacitance | | 14814 um^2 (88.2 x 167.9 um), 1000 fF | | | extracted layout |
+| DRC (the kit's KLayout deck), LVS (Magic, netgen) | 0, match | 0, 130 devices and 14 ports | | | layout |
+| area, wiring capacitance | | 18312 um^2 (91.2 x 200.9 um), 1057 fF | | | extracted layout |
 | planted layout fault zcd_shifter_well_tap | caught | caught by LVS | | | layout |
 
-Run: `signoff run signoff/core.toml -j 2` (2026-12-22): `SIGNOFF PASS`, 1.8-2.5 CPU-minutes
-(a core_zcd run takes 15-25 CPU-s). The picture (docs/img/core_layout.png, `make layout-png`):
+Run: `signoff run signoff/core.toml -j 2` (2026-12-22, after the pkd's redesign): `SIGNOFF
+PASS`, 1.9 CPU-minutes (a core_zcd run takes 15-25 CPU-s).
+
+The pkd bench on the extracted core (`signoff sim signoff/vmsece.toml pkd -j 2`, 2026-12-22,
+35-40 CPU-s a corner) against the schematic (`--schematic`):
+
+| row (bench pkd) | limit | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| pkd_range: lag_max_mv | at most 25 mV | 21.68 | 23.69 | 24.19 | extracted layout |
+| | | 20.77 | 22.45 | 20.05 | schematic |
+| pkd_early: early_fires / pkd_missed: missed_peaks | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted layout |
+| pkd_tracker: step_overshoot_mv | -2 .. 3.5 mV | 1.57 | 1.07 | 2.13 | extracted layout |
+| | | 0.96 | 0.68 | 1.83 | schematic | The picture (docs/img/core_layout.png, `make layout-png`):
 
 ![the drawn core](docs/img/core_layout.png)
 

@@ -84,8 +84,10 @@ macro's area is not known.
 
 | figure | value | view |
 |---|---|---|
-| core, bounding box | 14814 um^2 (88.2 x 167.9 um) | extracted layout |
-| wiring capacitance of the core (figure core.wiring_fF) | 1000 fF | extracted layout |
+| core, bounding box | 18312 um^2 (91.2 x 200.9 um) | extracted layout |
+| wiring capacitance of the core (figure core.wiring_fF) | 1057 fF | extracted layout |
 
-Run: `signoff run signoff/core.toml` (figure core.area_um2; DRC, LVS and the core's zcd_lead
-row passed at all three corners), 2026-12-22.
+Run: `signoff run signoff/core.toml -j 2` on the layout drawn for the redesigned core_pkd
+(figure core.area_um2; DRC, LVS and the core's zcd_lead row passed at all three corners),
+2026-12-22. The core grew from 14814 um^2 with the pkd's attenuator capacitors, its 15
+comparator units and the spacing kept around C1, N, VA and VT.

@@ -156,3 +156,27 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   inverter) sits beside the mirror in one row, so A and B stay in one channel, and A, B, D1 and
   the pkd's VT are quiet nets whose tracks and trunks keep a free track and column on each
   side. A now carries 8 fF and B 12 fF, and ZC comes at -42 / +17 ns.
+- **`make layout` stopped with KeyError 'XP.XMA' after the pkd's redesign.** The script's
+  table still named the old single-device pairs. Fix: the pkd's part redrawn for the unit
+  devices, with the attenuator capacitors XCA and XCB placed beside the hold capacitor.
+- **The first placement of the three capacitors overlapped** (the script's own check). Each
+  capacitor now names the row whose channel takes its straps and the side of the core it lines
+  up with, and the overlap check stays.
+- **The pkd bench missed pkd_range on the first redraw** (lag_max_mv 24.4 / 26.7 / 25.6 at tt /
+  ss_cold / ff_hot, against 20.8 / 22.5 / 20.0 on the schematic). Removing capacitors from the
+  extracted netlist one net at a time showed the cause: C1, the comparator's high-impedance
+  output, carried 34.5 fF, and each fF cost about 0.19 mV at ss_cold. Its tracks ran beside
+  other tracks at 0.26 um over about 100 um, its trunk ran past the tracker rows to the loads,
+  and its stubs came down to deep tracks. Fix: C1 is quiet and takes the track next to each row,
+  the 7 C1 units sit on the middle row and column of the input array, and the comparator's
+  loads are the rows above it. C1 now carries 20.7 fF.
+- **Loads beside the input array made it worse** (tried on the way, lag_max_mv 30.0 at
+  ss_cold). C1's tracks then ran the full width of each row to the loads at its end.
+- **N dragged VT down after each peak.** N falls by about 0.4 V when VA drops below VT, and 4.2
+  fF between N, NA and VT cost 2 mV of lag at ss_cold. The tracks of N and VT ran side by side
+  under the tracker pair towards the loads on its right. Fix: the tracker's loads sit left of
+  the pair, so N leaves each drain away from the VT gates (N to VT 0.54 fF).
+- **The tracker step then overshot 2.6 mV at ff_hot** (limit 3.5 mV, schematic 1.8 mV). N's
+  track lay between NA and TA1 at the minimum pitch (14 fF to each). Fix: N is quiet too
+  (overshoot 2.1 mV, lag 0.4 mV higher). The extracted core now gives lag_max_mv 21.7 / 23.7 /
+  24.2 at tt / ss_cold / ff_hot, so ff_hot keeps 0.8 mV of margin.
