@@ -8,6 +8,7 @@ halfcycle: whole circuit, Voc = {voc} (0.6 V), VSTORE = {vstore}, beam from 1 ms
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

@@ -10,6 +10,7 @@ pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled po
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

@@ -8,6 +8,7 @@ protect: whole circuit, Voc = 3.0 V, VSTORE = 3.0 V from a SECE start, two beam 
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

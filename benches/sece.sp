@@ -8,6 +8,7 @@ sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 1 ms, se
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

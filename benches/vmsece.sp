@@ -8,6 +8,7 @@ vmsece: whole circuit, Voc = 2.0 V, VSTORE = 2.5 V, beam from 1 ms, second perio
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

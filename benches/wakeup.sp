@@ -11,6 +11,7 @@ wakeup: PD release into the first extraction, Voc = 1.0 V, VSTORE = 2.5 V
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice

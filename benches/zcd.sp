@@ -14,6 +14,7 @@ zcd: the real extraction sequence, VSTORE = {vstore}: flyback end against the in
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/pwr.spice
