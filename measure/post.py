@@ -2,6 +2,7 @@
 bench's figures as `name = value` lines.
 
     python3 -m measure.post harvest    (vmsece, sece, protect, halfcycle)
+    python3 -m measure.post vddl       (vddl_late)
 
 The table (harvest.txt in $SIGNOFF_DIR, or the folder given as the second argument) holds the
 run's settings as monitor columns v(m_voc), v(m_vstore), v(m_tbeam), so the figures use the
@@ -13,7 +14,7 @@ import os
 import sys
 
 from . import harvest, timing
-from .waves import MeasureError, crossings, mean, read_table, value_at
+from .waves import MeasureError, crossings, integral, mean, peak_abs, read_table, value_at
 
 CP = 18e-9
 FP = 250.0
@@ -120,11 +121,55 @@ def pd_figures(tab):
     }
 
 
+# power switches: (figure, device current vectors); each device's drain current
+SWITCHES = (
+    ("sw1", ("@n.xdut.xana.xpwr.xs1pp.nsg13_hv_pmos[ids]", "@n.xdut.xana.xpwr.xs1pn.nsg13_hv_nmos[ids]",
+             "@n.xdut.xana.xpwr.xs1np.nsg13_hv_pmos[ids]", "@n.xdut.xana.xpwr.xs1nn.nsg13_hv_nmos[ids]")),
+    ("sw2", ("@n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids]",)),
+    ("sw3", ("@n.xdut.xana.xpwr.xs3.nsg13_hv_nmos[ids]",)),
+    ("swr", ("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]",)),
+)
+
+
+def vddl_figures(tab, settle=20e-6):
+    """The store and the power switches while VDDL is late and after it is lost while armed.
+
+    VDDL rises at tvddl and falls at tvddloff. The store's losses are counted from `settle`
+    (supplies and store up), so that the precharge of the macro's own capacitance is left out;
+    the switch currents are taken over the whole run, power-up included."""
+    t = tab.t
+    vddl = tab["v(m_vddl)"][0]
+    t_on = tab["v(m_tvddl)"][0]
+    t_off = tab["v(m_tvddloff)"][0]
+    end = t[-1]
+    if not settle < t_on < t_off < end:
+        raise MeasureError(f"expected settle {settle:g} < tvddl {t_on:g} < tvddloff {t_off:g} "
+                           f"< end {end:g}")
+    armed = crossings(t, tab["v(armed)"], vddl / 2, "rise", t_on, t_off)
+    if not armed:
+        raise MeasureError("ARMED did not rise between VDDL's rise and its loss")
+    istore = tab["i(vstp)"]
+    out = {
+        "armed_us": 1e6 * (armed[0] - t_on),
+        "store_loss_nc": 1e9 * integral(t, istore, settle, end),
+        "loss_late_nc": 1e9 * integral(t, istore, settle, t_off),
+        "loss_lost_nc": 1e9 * integral(t, istore, t_off, end),
+        "store_peak_ua": 1e6 * abs(peak_abs(t, istore, settle, end)),
+    }
+    for name, vectors in SWITCHES:
+        peaks = [peak_abs(t, tab[v], t[0], end) for v in vectors]
+        out[f"{name}_peak_ua"] = 1e6 * abs(max(peaks, key=abs))
+    lock = tab["v(xdut.xana.lock)"]
+    vchip = tab["v(m_vdd)"][0]
+    out["locked_end"] = value_at(t, lock, end) / vchip
+    return out
+
+
 def main(argv):
     modes = {"harvest": harvest_figures, "zcd": zcd_figures, "wakeup": wakeup_figures,
-             "pd": pd_figures}
+             "pd": pd_figures, "vddl": vddl_figures}
     if len(argv) < 2 or argv[1] not in modes:
-        print("usage: python3 -m measure.post harvest|zcd|wakeup|pd [RUN_FOLDER]",
+        print("usage: python3 -m measure.post harvest|zcd|wakeup|pd|vddl [RUN_FOLDER]",
               file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")

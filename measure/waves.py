@@ -114,3 +114,15 @@ def mean(t, y, start, stop):
     tw, yw = window(t, y, start, stop)
     area = sum((tw[i] - tw[i - 1]) * (yw[i] + yw[i - 1]) / 2 for i in range(1, len(tw)))
     return area / (tw[-1] - tw[0])
+
+
+def integral(t, y, start, stop):
+    """Integral of y over [start, stop] (trapezoids)."""
+    tw, yw = window(t, y, start, stop)
+    return sum((tw[i] - tw[i - 1]) * (yw[i] + yw[i - 1]) / 2 for i in range(1, len(tw)))
+
+
+def peak_abs(t, y, start, stop):
+    """The largest |y| over [start, stop], with its sign."""
+    _, yw = window(t, y, start, stop)
+    return max(yw, key=abs)

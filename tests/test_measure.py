@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from measure import harvest, timing, waves  # noqa: E402
+from measure import harvest, post, timing, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 
@@ -196,3 +196,70 @@ def test_read_table_missing_file_and_vector(tmp_path):
     tab = waves.read_table(write(tmp_path, "time v(a)\n0 1\n1e-6 2\n"))
     with pytest.raises(MeasureError):
         tab["v(b)"]
+
+
+def test_integral_known_answer_and_sign():
+    t = ramp(1001, 0.0, 1e-3)
+    assert waves.integral(t, [1e-6] * len(t), 0.0, 1e-3) == pytest.approx(1e-9, rel=1e-9)
+    tri = [2e-6 * a / 1e-3 for a in t]
+    assert waves.integral(t, tri, 0.0, 1e-3) == pytest.approx(1e-9, rel=1e-6)
+    assert waves.integral(t, [-a for a in tri], 0.0, 0.5e-3) == pytest.approx(-0.25e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("first,second", [(3e-6, -5e-6), (-5e-6, 3e-6)])
+def test_peak_abs_picks_the_larger_magnitude_in_both_orders(first, second):
+    t = ramp(101, 0.0, 100e-6)
+    y = [0.0] * len(t)
+    y[30], y[70] = first, second
+    assert waves.peak_abs(t, y, 0.0, 100e-6) == -5e-6
+    assert waves.peak_abs(t, y, 50e-6, 100e-6) == y[70]
+
+
+def test_peak_abs_and_integral_need_samples():
+    t = ramp(11, 0.0, 10e-6)
+    with pytest.raises(MeasureError):
+        waves.peak_abs(t, [0.0] * len(t), 20e-6, 30e-6)
+    with pytest.raises(MeasureError):
+        waves.integral(t, [0.0] * len(t), 20e-6, 30e-6)
+
+
+SWITCH_VECTORS = [v for _, vs in post.SWITCHES for v in vs]
+
+
+def vddl_table(tmp_path, armed_at=1.2e-3, store_ua=0.5, swr_peak=2e-6, lock_end=3.0):
+    """A vddl_late table: VDDL up at 1 ms and lost at 1.45 ms, the run ends at 1.6 ms, a
+    constant store current once up, one SWR current spike at 0.5 ms."""
+    names = ["time", "v(armed)", "i(vstp)", "v(xdut.xana.lock)", "v(m_vddl)", "v(m_vdd)",
+             "v(m_tvddl)", "v(m_tvddloff)"] + SWITCH_VECTORS
+    rows = []
+    for a in ramp(1601, 0.0, 1.6e-3):
+        armed = 1.2 if armed_at is not None and armed_at <= a < 1.46e-3 else 0.0
+        lock = lock_end if a > 1.5e-3 else 0.0
+        row = [a, armed, store_ua * 1e-6 if a >= 10e-6 else 50e-6, lock, 1.2, 3.0, 1e-3, 1.45e-3]
+        row += [0.0] * len(SWITCH_VECTORS)
+        if abs(a - 0.5e-3) < 1e-9:
+            row[names.index("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]")] = -swr_peak
+        rows.append(row)
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in r) for r in rows)
+    return waves.read_table(write(tmp_path, text + "\n"))
+
+
+def test_vddl_figures_known_answer(tmp_path):
+    f = post.vddl_figures(vddl_table(tmp_path))
+    assert f["store_loss_nc"] == pytest.approx(0.5e-6 * (1.6e-3 - 20e-6) * 1e9, rel=1e-3)
+    assert f["loss_late_nc"] == pytest.approx(0.5e-6 * (1.45e-3 - 20e-6) * 1e9, rel=1e-3)
+    assert f["loss_lost_nc"] == pytest.approx(0.5e-6 * 0.15e-3 * 1e9, rel=1e-3)
+    assert f["store_peak_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert f["swr_peak_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert f["sw2_peak_ua"] == 0.0
+    assert f["armed_us"] == pytest.approx(200, abs=1.5)
+    assert f["locked_end"] == pytest.approx(1.0)
+
+
+def test_vddl_figures_fail_without_arming_or_a_vector(tmp_path):
+    with pytest.raises(MeasureError):
+        post.vddl_figures(vddl_table(tmp_path, armed_at=None))
+    tab = vddl_table(tmp_path)
+    del tab.cols["@n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids]"]
+    with pytest.raises(MeasureError):
+        post.vddl_figures(tab)
