@@ -11,7 +11,7 @@ RDL vdl0 vddl 10
 VIN in0 0 pulse(0 {vddl} 100n 2n 2n 400n 1u)
 RIN in0 in 1k
 CIN in 0 5f
-XLS in vddl vch 0 lso lsob 0 0 lsup
+XLS in vddl vch 0 lso lsob 0 0 vch vch lsup
 * fast and slow drivers into their switch gates (the pwr cell gives the gate load)
 XDF lso vch 0 g2 drvn
 XDS lso vch 0 g3s drvn ln1=20u lp1=20u

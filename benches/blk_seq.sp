@@ -39,21 +39,21 @@ xdut vddl vss rstn pd clk peak vmon zc polp poln biasok refen cmpen vmen zen pkr
 + sw1p sw1n sw2 sw3 swr armed vm fault seq_cosim
 
 * ---- loads: the next stage, an lsup each ----
-xl1  refen vddl vchip vss h_refen hb_refen vss vss lsup
-xl2  cmpen vddl vchip vss h_cmpen hb_cmpen vss vss lsup
-xl3  vmen  vddl vchip vss h_vmen hb_vmen vss vss lsup
-xl4  zen   vddl vchip vss h_zen hb_zen vss vss lsup
-xl5  pkrst vddl vchip vss h_pkrst hb_pkrst vss vss lsup
-xl6  nrst  vddl vchip vss h_nrst hb_nrst vss vss lsup
-xl7  park  vddl vchip vss h_park hb_park vss vss lsup
-xl8  sw1p  vddl vchip vss h_sw1p hb_sw1p vss vss lsup
-xl9  sw1n  vddl vchip vss h_sw1n hb_sw1n vss vss lsup
-xl10 sw2   vddl vchip vss h_sw2 hb_sw2 vss vss lsup
-xl11 sw3   vddl vchip vss h_sw3 hb_sw3 vss vss lsup
-xl12 swr   vddl vchip vss h_swr hb_swr vss vss lsup
-xl13 armed vddl vchip vss h_armed hb_armed vss vss lsup
-xl14 vm    vddl vchip vss h_vm hb_vm vss vss lsup
-xl15 fault vddl vchip vss h_fault hb_fault vss vss lsup
+xl1  refen vddl vchip vss h_refen hb_refen vss vss vchip vchip lsup
+xl2  cmpen vddl vchip vss h_cmpen hb_cmpen vss vss vchip vchip lsup
+xl3  vmen  vddl vchip vss h_vmen hb_vmen vss vss vchip vchip lsup
+xl4  zen   vddl vchip vss h_zen hb_zen vss vss vchip vchip lsup
+xl5  pkrst vddl vchip vss h_pkrst hb_pkrst vss vss vchip vchip lsup
+xl6  nrst  vddl vchip vss h_nrst hb_nrst vss vss vchip vchip lsup
+xl7  park  vddl vchip vss h_park hb_park vss vss vchip vchip lsup
+xl8  sw1p  vddl vchip vss h_sw1p hb_sw1p vss vss vchip vchip lsup
+xl9  sw1n  vddl vchip vss h_sw1n hb_sw1n vss vss vchip vchip lsup
+xl10 sw2   vddl vchip vss h_sw2 hb_sw2 vss vss vchip vchip lsup
+xl11 sw3   vddl vchip vss h_sw3 hb_sw3 vss vss vchip vchip lsup
+xl12 swr   vddl vchip vss h_swr hb_swr vss vss vchip vchip lsup
+xl13 armed vddl vchip vss h_armed hb_armed vss vss vchip vchip lsup
+xl14 vm    vddl vchip vss h_vm hb_vm vss vss vchip vchip lsup
+xl15 fault vddl vchip vss h_fault hb_fault vss vss vchip vchip lsup
 
 .save v(pd) v(refen) v(cmpen) v(armed) v(park) v(peak) v(sw1n) v(sw2) v(sw3) v(swr) v(zc) v(zen)
 + v(nrst) v(pkrst) v(vmen) v(fault) v(h_sw1n) v(h_sw3)

@@ -24,8 +24,9 @@ VMV m_vddl 0 {vddl}
 * LOCKOUT
 * A zero-volt probe gives the cell's own supply current.
 VUV vch vch_uv 0
-XUV vddl vch_uv 0 lock uvlo
+XUV vddl vch_uv 0 lock lockb uvlo
 CWLK lock 0 60f
+CWLB lockb 0 60f
 
 * SHIFTERS
 * A parks low on VH with its input high (as SWR's during a logic glitch), B parks high on
@@ -35,19 +36,20 @@ CWLK lock 0 60f
 XBA ina vddl vddl 0 sg13g2_buf_1
 XBB inb 0 vddl 0 sg13g2_buf_1
 XBC inc vddl vddl 0 sg13g2_buf_1
-XLA ina vddl vh 0 outa outab lock 0 lsup
-XLB inb vddl vch 0 outb outbb 0 lock lsup
+XLA ina vddl vh 0 outa outab lock 0 lockb vh lsup
+XLB inb vddl vch 0 outb outbb 0 lock vch lockb lsup
 VSC sc_s 0 PWL(0 0 10u 0 10.1u {vdd} 0.3m {vdd} 0.3001m 0)
 RSC sc_s sc 10k
-XLC inc vddl vch 0 outc outcb sc 0 lsup
+XLC inc vddl vch 0 outc outcb sc 0 vch vch lsup
 * next stages: A into SWR's driver and gate, B into SW2's, C into a wire
 XDA outa vh 0 gra drvp ln1=20u
 CGA gra 0 4p
 XDB outb vch 0 g2b drvn ln1=20u
 CGB g2b 0 2p
 CWC outc 0 20f
-* the other ten shifters' lock gates (two 1/0.45 um gates each, ~3 fF)
+* the other ten shifters' lock gates (two 1/0.45 um NMOS and one 0.5/1 um PMOS gate each)
 CLK10 lock 0 30f
+CLB10 lockb 0 25f
 
 .tran 5u 12m
 .control
@@ -66,12 +68,13 @@ meas tran t_flip when v(outc)=$&hc rise=1 from=0.3m
 meas tran vflip find v(vddl) at=$&t_flip
 
 * A low and B high from the dead start to the release and after the lock on the slow
-* fall (deviation from the parked level as a share of the rail), both following their
-* inputs while free, and LOCK against VCHIP once VCHIP has passed 1.5 V
+* fall (deviation from the parked level as a share of the rail; A from 3 us, while VCHIP is
+* still below 1 V), both following their inputs while free, and LOCK against VCHIP once
+* VCHIP has passed 1.5 V
 let hi = 0.9*vc
 meas tran t_rel0 when v(lock)=$&hi fall=1
 let t_rel0 = t_rel0 - 2u
-meas tran a_held max v(outa) from=20u to=$&t_rel0
+meas tran a_held max v(outa) from=3u to=$&t_rel0
 meas tran b_held min v(outb) from=20u to=$&t_rel0
 let t_end = t_lock + 0.3m
 meas tran a_fall max v(outa) from=$&t_end to=11.1m

@@ -1,8 +1,9 @@
 * lsup: level shifter from the 1.2 V logic (VDDL) to a high rail VH (VCHIP or VHI).
 * Cross-coupled sg13_hv PMOS latch flipped by sg13_hv NMOS pull-downs; static current
 * is leakage only, and the output is defined whenever VDDL and VH are up.
-* Ports: IN (VDDL-level) VDDL VH VSS OUT (= IN, 0/VH) OUTB (= not IN, 0/VH) LOCK0 LOCK1 (VCHIP-level)
-.subckt lsup IN VDDL VH VSS OUT OUTB LOCK0 LOCK1
+* Ports: IN (VDDL-level) VDDL VH VSS OUT (= IN, 0/VH) OUTB (= not IN, 0/VH) LOCK0 LOCK1
+*        (VCHIP-level) LOCK0B LOCK1B (0 or VCHIP, active low)
+.subckt lsup IN VDDL VH VSS OUT OUTB LOCK0 LOCK1 LOCK0B LOCK1B
 * input inverter on VDDL gives the complementary drive; lv devices, VDDL is their rail
 XMI1 INB IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.25p as=0.25p pd=2.16u ps=2.16u
 XMI2 INB IN VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ad=0.38p as=0.38p pd=2.92u ps=2.92u
@@ -19,11 +20,15 @@ XMO2 OUT XB VH VH sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO3 OUTB XA VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMO4 OUTB XA VH VH sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * LOCKOUT
-* LOCK0 high forces OUT low and LOCK1 high forces OUT high. Each pulls one latch node and the
-* input that would fight it to VSS, so that a stdcell output on a sagging VDDL cannot flip the
-* latch. Both are off in normal operation and add only their drains.
+* LOCK0 high (with LOCK0B low) forces OUT low, LOCK1 high (with LOCK1B low) forces OUT high.
+* The NMOS pull one latch node and the input that would fight it to VSS, so that a stdcell
+* output on a sagging VDDL cannot flip the latch. The PMOS lift the other node to VH, which
+* also holds a shifter on VHI while VCHIP, and so LOCK, is still too low to act. All are off
+* in normal operation and add only their drains.
 XMK0 XA LOCK0 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ~10 x the latch PMOS
 XMC0 IN LOCK0 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds IN below 0.1 V against a buf_1
 XMK1 XB LOCK1 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMC1 INB LOCK1 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMH0 XB LOCK0B VH VH sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak: only leakage opposes it; Vsg <= 0.6 V when VHI > VCHIP
+XMH1 XA LOCK1B VH VH sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends lsup

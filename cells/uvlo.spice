@@ -1,12 +1,12 @@
-.subckt uvlo VDDL VCHIP VSS LOCK
+.subckt uvlo VDDL VCHIP VSS LOCK LOCKB
 
 * REFERENCE
-* Self-cascode current reference, about 1 nA a branch with no resistor: MP3/MP4 put
-* Ut ln 16 across MP1, which the self-cascode MP1/MP2 turns into a current near its
-* specific current. MP2 is twice as wide for its length as MP1, so the loop needs a ratio of
-* 5 against the pair's 16 and sits in moderate inversion, where mismatch moves it little.
+* Self-cascode current reference, about 1 nA a branch with no resistor. XMP3/XMP4 put
+* Ut ln 16 across XMP1, which the self-cascode XMP1/XMP2 turns into a current near its
+* specific current. XMP2 has twice XMP1's W/L, so the loop needs a ratio of 5 against the
+* pair's 16 and settles in moderate inversion, where mismatch moves it little.
 XMP3 PG PG VCHIP VCHIP sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; PTAT pair unit, weak inversion
-XMP4 ND PG X VCHIP sg13_hv_pmos w=32u l=2u ng=16 ad=6.1p as=6.7p pd=38u ps=43u ; 16 units of MP3
+XMP4 ND PG X VCHIP sg13_hv_pmos w=32u l=2u ng=16 ad=6.1p as=6.7p pd=38u ps=43u ; 16 units of XMP3
 XMP1A X1 SG VCHIP VCHIP sg13_hv_pmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; MP1 is 0.3/60 in six segments
 XMP1B X2 SG X1 VCHIP sg13_hv_pmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMP1C X3 SG X2 VCHIP sg13_hv_pmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -21,9 +21,9 @@ XNA PG ND VSS VSS sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNB SG ND VSS VSS sg13_hv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * START-UP
-* S starts at VSS on a dead VCHIP, so MS1 pulls the loop out of its zero state. MS2 then
-* charges S to VCHIP and MS1 turns off with no standing current.
-XMS2 S PG VCHIP VCHIP sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of MP3
+* S starts at VSS on a dead VCHIP, so XMS1 pulls the loop out of its zero state. XMS2 then
+* charges S to VCHIP and XMS1 turns off with no standing current.
+XMS2 S PG VCHIP VCHIP sg13_hv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of XMP3
 XCS S VSS cap_cmim w=5u l=5u ; ~37 fF: the kick lasts tens of us
 XMS1 ND S VCHIP VCHIP sg13_hv_pmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; long: kick below 1 uA
 
@@ -52,8 +52,8 @@ XYP Y XC VCHIP VCHIP sg13_hv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u 
 XYN Y XC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XAP A Y VCHIP VCHIP sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; two more gains sharpen LOCK
 XAN A Y VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XBP B A VCHIP VCHIP sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XBN B A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XLP LOCK B VCHIP VCHIP sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 24 gates and the route
-XLN LOCK B VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBP LOCKB A VCHIP VCHIP sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 12 gates, LOCK's stage and the route
+XBN LOCKB A VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLP LOCK LOCKB VCHIP VCHIP sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 24 gates and the route
+XLN LOCK LOCKB VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends uvlo

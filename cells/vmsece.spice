@@ -45,23 +45,23 @@ XVHI VCHIP VSTORE VREC VHI vhi
 * ---- detectors, bias and reference
 XCORE VREC LXA VDDL VCHIP VSS IREF PKRSTH ZENH CMPENH PEAK ZC BIASOK IBN IBV core
 XREF VCHIP VSS PDH IREF ref
-* ---- VDDL under-voltage lockout: LOCK holds every shifter at its parked level (the level
-*      that RSTN low gives) while VDDL is below its threshold
-XUV VDDL VCHIP VSS LOCK uvlo
+* ---- VDDL under-voltage lockout: LOCK (and LOCKB, low) holds every shifter at its parked
+*      level (the level that RSTN low gives) while VDDL is below its threshold
+XUV VDDL VCHIP VSS LOCK LOCKB uvlo
 * ---- level shifters for the analog controls (VDDL -> VCHIP, or VHI where the gate must
 *      hold off a node that can rise above VCHIP); the LOCK port sets the parked level
-XLREF REFEN VDDL VCHIP VSS REFENH PDH LOCK VSS lsup
-XLCMP CMPEN VDDL VCHIP VSS CMPENH CMPENB LOCK VSS lsup
-XLVM VMEN VDDL VHI VSS VMENH VMENB LOCK VSS lsup
-XLZEN ZEN VDDL VCHIP VSS ZENH ZENB LOCK VSS lsup
-XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB VSS LOCK lsup
-XLNR NRST VDDL VCHIP VSS NRSTS NRSTB LOCK VSS lsup
-XLPA PARK VDDL VCHIP VSS PARKH PARKB VSS LOCK lsup
-XL1P SW1P VDDL VHI VSS S1PH S1PB LOCK VSS lsup
-XL1N SW1N VDDL VHI VSS S1NH S1NB LOCK VSS lsup
-XL2 SW2 VDDL VCHIP VSS S2H S2B VSS LOCK lsup
-XL3 SW3 VDDL VCHIP VSS S3H S3B VSS LOCK lsup
-XLR SWR VDDL VHI VSS SRH SRB LOCK VSS lsup
+XLREF REFEN VDDL VCHIP VSS REFENH PDH LOCK VSS LOCKB VCHIP lsup
+XLCMP CMPEN VDDL VCHIP VSS CMPENH CMPENB LOCK VSS LOCKB VCHIP lsup
+XLVM VMEN VDDL VHI VSS VMENH VMENB LOCK VSS LOCKB VHI lsup
+XLZEN ZEN VDDL VCHIP VSS ZENH ZENB LOCK VSS LOCKB VCHIP lsup
+XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB VSS LOCK VCHIP LOCKB lsup
+XLNR NRST VDDL VCHIP VSS NRSTS NRSTB LOCK VSS LOCKB VCHIP lsup
+XLPA PARK VDDL VCHIP VSS PARKH PARKB VSS LOCK VCHIP LOCKB lsup
+XL1P SW1P VDDL VHI VSS S1PH S1PB LOCK VSS LOCKB VHI lsup
+XL1N SW1N VDDL VHI VSS S1NH S1NB LOCK VSS LOCKB VHI lsup
+XL2 SW2 VDDL VCHIP VSS S2H S2B VSS LOCK VCHIP LOCKB lsup
+XL3 SW3 VDDL VCHIP VSS S3H S3B VSS LOCK VCHIP LOCKB lsup
+XLR SWR VDDL VHI VSS SRH SRB LOCK VSS LOCKB VHI lsup
 * ---- gate drivers. Non-overlap by the timing stage of each driver (transistor delays):
 *  SW1 turns on ~20 ns after SW3 is off and off ~20 ns after SW3 is on (both edges slow);
 *  SW3 is fast both ways; SW2 and SWR are break-before-make (fast off, ~20 ns slow on).
@@ -100,6 +100,7 @@ CWE5 ZENH VSS 30f
 CWE6 VMENH VSS 30f
 CWE7 PDH VSS 30f
 CWLK LOCK VSS 60f
+CWLKB LOCKB VSS 60f
 CWG1 G1PN VSS 50f
 CWG2 G1PP VSS 50f
 CWG3 G1NN VSS 50f
