@@ -32,7 +32,11 @@ VSTP VST_R VSTORE 0
 VCHIP vchip_src 0 PWL(0 0 10u {vdd})
 RCHIP vchip_src VCHIP 10
 CCHIP VCHIP 0 100n
-VDDLS vddl_src 0 PWL(0 0 10u {vddl})
+* VDDL's ramp starts at tvddl and VDDL falls back to 0 from tvddloff (s). The defaults below
+* keep VDDL up from the start; a deck that moves them sets them after including this file,
+* because the last .param wins.
+.param tvddl=0 tvddloff=1
+VDDLS vddl_src 0 PWL(0 0 10u {vddl} {tvddloff-tvddl} {vddl} {tvddloff-tvddl+10u} 0) td={tvddl}
 RDDL vddl_src VDDL 10
 CDDL VDDL 0 100n
 * 32.768 kHz clock, 20 ns edges, 1 kohm
@@ -50,6 +54,8 @@ VMVDD m_vdd 0 {vdd}
 VMVDL m_vddl 0 {vddl}
 VMTB m_tbeam 0 {tbeam}
 VMTPD m_tpd 0 {tpd}
+VMTVD m_tvddl 0 {tvddl}
+VMTVO m_tvddloff 0 {tvddloff}
 * the macro's flags load: a stdcell input and 20 fF of wire each (the deck places XDUT)
 CLARM ARMED 0 20f
 CLVM VM 0 20f
