@@ -14,7 +14,7 @@ import os
 import sys
 
 from . import harvest, timing
-from .waves import MeasureError, crossings, integral, mean, peak_abs, read_table, value_at
+from .waves import MeasureError, crossings, integral, mean, peak_mean_abs, read_table, value_at
 
 CP = 18e-9
 FP = 250.0
@@ -131,19 +131,21 @@ SWITCHES = (
 )
 
 
-def vddl_figures(tab, settle=20e-6):
+def vddl_figures(tab, up=20e-6, quiet=0.5e-3, span=1e-6):
     """The store and the power switches while VDDL is late and after it is lost while armed.
 
-    VDDL rises at tvddl and falls at tvddloff. The store's losses are counted from `settle`
-    (supplies and store up), so that the precharge of the macro's own capacitance is left out;
-    the switch currents are taken over the whole run, power-up included."""
+    VCHIP and the store are up by `up`, VDDL rises at tvddl and falls at tvddloff. The store's
+    charge is counted from `up`. Peak currents are the largest means over `span` (a switch
+    conducting, not a gate's switching charge), taken from `quiet`, once the power-up has
+    settled (the inductor current it leaves decays through the parked loop, tau ~50 us); the
+    power-up's own peaks are printed apart (pu_*)."""
     t = tab.t
     vddl = tab["v(m_vddl)"][0]
     t_on = tab["v(m_tvddl)"][0]
     t_off = tab["v(m_tvddloff)"][0]
     end = t[-1]
-    if not settle < t_on < t_off < end:
-        raise MeasureError(f"expected settle {settle:g} < tvddl {t_on:g} < tvddloff {t_off:g} "
+    if not up < quiet < t_on < t_off < end:
+        raise MeasureError(f"expected {up:g} < {quiet:g} < tvddl {t_on:g} < tvddloff {t_off:g} "
                            f"< end {end:g}")
     armed = crossings(t, tab["v(armed)"], vddl / 2, "rise", t_on, t_off)
     if not armed:
@@ -151,17 +153,17 @@ def vddl_figures(tab, settle=20e-6):
     istore = tab["i(vstp)"]
     out = {
         "armed_us": 1e6 * (armed[0] - t_on),
-        "store_loss_nc": 1e9 * integral(t, istore, settle, end),
-        "loss_late_nc": 1e9 * integral(t, istore, settle, t_off),
+        "store_loss_nc": 1e9 * integral(t, istore, up, end),
+        "loss_late_nc": 1e9 * integral(t, istore, up, t_off),
         "loss_lost_nc": 1e9 * integral(t, istore, t_off, end),
-        "store_peak_ua": 1e6 * abs(peak_abs(t, istore, settle, end)),
+        "store_peak_ua": 1e6 * abs(peak_mean_abs(t, istore, quiet, end, span)),
+        "pu_store_peak_ua": 1e6 * abs(peak_mean_abs(t, istore, up, quiet, span)),
     }
     for name, vectors in SWITCHES:
-        peaks = [peak_abs(t, tab[v], t[0], end) for v in vectors]
-        out[f"{name}_peak_ua"] = 1e6 * abs(max(peaks, key=abs))
+        for key, a, b in ((f"{name}_peak_ua", quiet, end), (f"pu_{name}_peak_ua", t[0], quiet)):
+            out[key] = 1e6 * max(abs(peak_mean_abs(t, tab[v], a, b, span)) for v in vectors)
     lock = tab["v(xdut.xana.lock)"]
-    vchip = tab["v(m_vdd)"][0]
-    out["locked_end"] = value_at(t, lock, end) / vchip
+    out["locked_end"] = value_at(t, lock, end) / tab["v(m_vdd)"][0]
     return out
 
 

@@ -126,3 +126,24 @@ def peak_abs(t, y, start, stop):
     """The largest |y| over [start, stop], with its sign."""
     _, yw = window(t, y, start, stop)
     return max(yw, key=abs)
+
+
+def peak_mean_abs(t, y, start, stop, span):
+    """The largest |mean of y over `span`| for windows inside [start, stop], with its sign:
+    a sustained current rather than the nanosecond charge of a switching gate."""
+    if span <= 0 or stop - start < span:
+        raise MeasureError(f"span {span:g} must be positive and fit in [{start:g}, {stop:g}]")
+    tw, yw = window(t, y, start, stop)
+    cum = [0.0]
+    for i in range(1, len(tw)):
+        cum.append(cum[-1] + (tw[i] - tw[i - 1]) * (yw[i] + yw[i - 1]) / 2)
+    best = None
+    for i, b in enumerate(tw):
+        if b - span < tw[0]:
+            continue
+        m = (cum[i] - value_at(tw, cum, b - span)) / span
+        if best is None or abs(m) > abs(best):
+            best = m
+    if best is None:
+        raise MeasureError("no window of the span inside the samples")
+    return best

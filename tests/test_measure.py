@@ -215,6 +215,18 @@ def test_peak_abs_picks_the_larger_magnitude_in_both_orders(first, second):
     assert waves.peak_abs(t, y, 50e-6, 100e-6) == y[70]
 
 
+def test_peak_mean_abs_passes_a_step_and_averages_a_spike():
+    t = ramp(10001, 0.0, 100e-6)
+    y = [5e-6 if 60e-6 <= a < 70e-6 else 0.0 for a in t]
+    y[2000] = 26e-6  # one 10 ns sample at 20 us: 0.26 nC over 1 us would read 0.26 uA
+    assert waves.peak_mean_abs(t, y, 0.0, 100e-6, 1e-6) == pytest.approx(5e-6, rel=1e-3)
+    assert waves.peak_mean_abs(t, y, 0.0, 50e-6, 1e-6) == pytest.approx(0.26e-6, rel=0.02)
+    neg = [-v for v in y]
+    assert waves.peak_mean_abs(t, neg, 0.0, 100e-6, 1e-6) == pytest.approx(-5e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        waves.peak_mean_abs(t, y, 0.0, 0.5e-6, 1e-6)
+
+
 def test_peak_abs_and_integral_need_samples():
     t = ramp(11, 0.0, 10e-6)
     with pytest.raises(MeasureError):
@@ -227,17 +239,20 @@ SWITCH_VECTORS = [v for _, vs in post.SWITCHES for v in vs]
 
 
 def vddl_table(tmp_path, armed_at=1.2e-3, store_ua=0.5, swr_peak=2e-6, lock_end=3.0):
-    """A vddl_late table: VDDL up at 1 ms and lost at 1.45 ms, the run ends at 1.6 ms, a
-    constant store current once up, one SWR current spike at 0.5 ms."""
+    """A vddl_late table (1 us samples): VDDL up at 1 ms and lost at 1.45 ms, the run ends at
+    1.6 ms; 50 uA from the store in its precharge, then a constant current with 5 us of -30 uA
+    at 0.1 ms (the power-up), and 5 us of SWR current at 0.8 ms."""
     names = ["time", "v(armed)", "i(vstp)", "v(xdut.xana.lock)", "v(m_vddl)", "v(m_vdd)",
              "v(m_tvddl)", "v(m_tvddloff)"] + SWITCH_VECTORS
     rows = []
     for a in ramp(1601, 0.0, 1.6e-3):
         armed = 1.2 if armed_at is not None and armed_at <= a < 1.46e-3 else 0.0
         lock = lock_end if a > 1.5e-3 else 0.0
-        row = [a, armed, store_ua * 1e-6 if a >= 10e-6 else 50e-6, lock, 1.2, 3.0, 1e-3, 1.45e-3]
+        row = [a, armed, store_ua * 1e-6 if a >= 18e-6 else 50e-6, lock, 1.2, 3.0, 1e-3, 1.45e-3]
+        if 0.1e-3 <= a < 0.105e-3:
+            row[2] = -30e-6
         row += [0.0] * len(SWITCH_VECTORS)
-        if abs(a - 0.5e-3) < 1e-9:
+        if 0.8e-3 <= a < 0.805e-3:
             row[names.index("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]")] = -swr_peak
         rows.append(row)
     text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in r) for r in rows)
@@ -246,11 +261,14 @@ def vddl_table(tmp_path, armed_at=1.2e-3, store_ua=0.5, swr_peak=2e-6, lock_end=
 
 def test_vddl_figures_known_answer(tmp_path):
     f = post.vddl_figures(vddl_table(tmp_path))
-    assert f["store_loss_nc"] == pytest.approx(0.5e-6 * (1.6e-3 - 20e-6) * 1e9, rel=1e-3)
-    assert f["loss_late_nc"] == pytest.approx(0.5e-6 * (1.45e-3 - 20e-6) * 1e9, rel=1e-3)
+    spike = -30.5e-6 * 5e-6  # the -30 uA plateau against the 0.5 uA it replaces
+    assert f["store_loss_nc"] == pytest.approx((0.5e-6 * 1.58e-3 + spike) * 1e9, rel=1e-3)
+    assert f["loss_late_nc"] == pytest.approx((0.5e-6 * 1.43e-3 + spike) * 1e9, rel=1e-3)
     assert f["loss_lost_nc"] == pytest.approx(0.5e-6 * 0.15e-3 * 1e9, rel=1e-3)
     assert f["store_peak_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert f["pu_store_peak_ua"] == pytest.approx(30, rel=1e-6)
     assert f["swr_peak_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert f["pu_swr_peak_ua"] == 0.0
     assert f["sw2_peak_ua"] == 0.0
     assert f["armed_us"] == pytest.approx(200, abs=1.5)
     assert f["locked_end"] == pytest.approx(1.0)
