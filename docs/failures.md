@@ -53,6 +53,42 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
 - **The block bench's operating point failed at ss_cold** (an unpowered dead-start instance has
   nodes that only leakage defines). Fix: that bench starts from uic with PDH held for 10 us.
 
+### uvlo (VDDL lockout)
+- **A long PMOS as the nA load stopped the supply ramp with "timestep too small".** The first
+  lockout pulled its sense node up through about 2 mm of 0.3 um hv PMOS (gate on VDDL), about
+  1 nA. Chains of segments longer than about 30 um failed at their first inner node while VCHIP
+  ramped from 0 in 10 us, 20 um segments needed a hundred devices, and the kit's PCells stop at
+  L = 10 um. Fix: a self-cascode current reference (no resistor) with the threshold set by an
+  NMOS threshold plus a weak-inversion offset; all devices 10 um long or less.
+- **The first reference moved 25 x with mismatch.** Its self-cascode needed a ratio of 9 against
+  the pair's 16, close to weak inversion: of 12 fixed-seed samples at tt, two ran at a tenth of
+  the current and two never switched LOCK, and the thresholds spread over 0.2 V. Fix: XMP2 twice
+  XMP1's W/L (a ratio of 5, moderate inversion) and 5 um2 mirror devices. The cell alone, 16
+  samples each at tt and ss_cold: 2.4 to 4.3 nA, thresholds within 40 mV (rising 0.854 to
+  0.940 V, falling 0.767 to 0.858 V).
+- **The block bench stopped with "timestep too small" as LOCK switched.** LOCK followed the
+  sense node's nA slew, so the shifters flipped halfway through a microsecond-long LOCK edge,
+  and the hysteresis switch dumped its node's charge into the sense node. Fix: two more
+  inverters before LOCK and the hysteresis switch on the rail side.
+- **The falling threshold sat only 19 to 34 mV above the level where a released shifter follows
+  its input at ss_cold.** A shifter released by the lock flips about 50 mV later than one
+  started from a clean state (0.78 against 0.73 V at ss_cold), and the lag of the nA comparator
+  on a 0.24 V/ms ramp lowered the falling threshold. Fix: sense stack 0.3/60 um and a wider
+  follower (+0.03 V), hysteresis current a quarter of the reference, and ramps of 0.1 V/ms
+  through the thresholds in the bench: 63 mV at ss_cold.
+- **SWR and SW2 conducted 1 mA for about 1 us at power-up (vddl_late, tt).** With the store
+  charging, VHI was up before VCHIP could lift LOCK (VCHIP below about 1.2 V), so the shifters on
+  VHI woke at random and SW2's gate followed VCHIP. Fix: PMOS lock devices on VH in every
+  shifter, gated by LOCKB, which is low while VCHIP is down. SWR's peak fell to 64 uA.
+- **VHI sits |Vtp| below the store while VCHIP is down, and the PMOS switches gated at VHI
+  conduct (open).** A run of vddl_late with VCHIP held at 0 until 20 us, after the store's
+  precharge (tt): VREC, charged from the store through the vmdiode's pass PMOS (its gate at
+  VHI), turns off vhi's VSTORE path, so VHI stayed at 2.25 V against the store's 3.0 V, and
+  82 to 90 uA left the store. The lockout cannot act without VCHIP. The same lag is behind the
+  power-up figures of vddl_late (pu_swr_peak_ua up to 30 uA, pu_sw2_peak_ua and pu_sw3_peak_ua
+  up to 111 uA at ff_hot, in the first 4 us and the decay of the inductor current they leave).
+  The fix belongs to vhi: a VSTORE path that VREC cannot turn off.
+
 ### sequencer and its loop with the NVC
 - **Only one extraction, then the harvest stopped (whole circuit).** NRST went low at EXT2's
   start, releasing the old low terminal's NVC switch while SW1 (slowed for the SW1/SW3

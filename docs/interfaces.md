@@ -30,10 +30,31 @@ buffer (transistors, on VDDL) and an lsup level shifter.
 | core | VREC LXA VDDL VCHIP VSS IREF PKRST ZEN CMPEN PEAK ZC BIASOK IBN IBV | three subcircuits core_pkd, core_zcd, core_bias in one file and a wrapper core. IREF: ref sinks the reference current from it (IREF is a diode-connected sg13_hv_pmos to VCHIP in core_bias). PKRST, ZEN, CMPEN: VCHIP-level inputs. CMPEN high biases pkd and the bias mirrors (low: zero current). PKRST high clamps the track capacitor and VREC to VSS. ZEN high biases the zcd's output branches (the zcd's current is drawn only while ZEN is high); ZC = 0 while ZEN is low. PEAK, ZC, BIASOK: VDDL-level outputs. PEAK high when VREC has turned down by about 25 mV from the held maximum, and only after the held value has passed about 100 mV. ZC high while LXA is above the trip point (a few mV below VSS, a designed offset that cancels the loop's mean delay), low below it. BIASOK high once the mirrored reference current flows. IBN: core sinks the nvc bias from it. IBV: core sources the vmdiode bias into it. |
 | ref | VCHIP VSS PDH IREF | nanoamp beta multiplier with start-up kick; PDH is a VCHIP-level input, high = power-down with zero current; starts from a dead VCHIP. IREF sinks about 20 nA from core's diode-connected PMOS. |
 | vhi | VCHIP VSTORE VREC VHI | highest-rail selector; hold capacitor at least 10 x the gate charge it serves. |
-| lsup | IN VDDL VH VSS OUT OUTB | VDDL-level IN to 0/VH; no static current; defined under PD. |
+| uvlo | VDDL VCHIP VSS LOCK LOCKB | VDDL under-voltage lockout on VCHIP (the VDDL-good detector). LOCK (VCHIP-level) is high and LOCKB low while VDDL is below the threshold, from a dead VCHIP on; LOCKB is also low while VCHIP itself is down. Its own nA reference (no resistor) biases a comparator whose threshold follows the hv NMOS threshold, as the shifters' pull-downs do: the falling threshold stays above the VDDL at which a released shifter follows its input, the rising one below VDDL's lowest level, with about 80 mV of hysteresis. Supply current 3 to 5.4 nA from VCHIP with VDDL up or absent. |
+| lsup | IN VDDL VH VSS OUT OUTB LOCK0 LOCK1 LOCK0B LOCK1B | VDDL-level IN to 0/VH; no static current; defined under PD. LOCK0 high with LOCK0B low forces OUT low, LOCK1 high with LOCK1B low forces OUT high, whatever IN and VDDL do (IN or the inner inverted input is pulled to VSS). LOCK0, LOCK1 are VCHIP-level; LOCK0B, LOCK1B swing 0/VCHIP and their PMOS sit on VH, so a shifter on VHI stays parked while VCHIP is down. An unused pair is tied off (LOCKx to VSS, LOCKxB to VH). |
 | drvn, drvp | IN VH VSS OUT | tapered drivers for the power switches' gates. |
 | pwr | VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR | SW1P and SW1N: transmission gates VP->LXA and VN->LXA (PMOS gate and well on VHI); SW2 LXB->VSS; SW3 LXA->VSS (about 20 ohm, the zcd's sense resistor); SWR LXB->VSTORE, dynamic bulk. |
 | seq | RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK -> REFEN CMPEN VMEN ZEN PKRST NRST PARK SW1P SW1N SW2 SW3 SWR ARMED VM FAULT | rtl/seq.sv, synthesised to sg13g2_stdcell and run through d_cosim with Verilator; VDDL-level. |
+
+## VDDL lockout
+
+While VDDL is below its threshold, or VCHIP is still coming up, uvlo holds every shifter at the
+level that RSTN low gives, so that the power stage stays parked whichever supply comes up first
+and whenever VDDL is lost. The logic is not involved: its outputs are not defined without VDDL.
+When VDDL returns, LOCK falls and each shifter follows its input again.
+
+| shifter | control | rail | parked level | lock ports (LOCK0 LOCK1 LOCK0B LOCK1B) |
+|---|---|---|---|---|
+| XLREF | REFEN (OUTB is PDH) | VCHIP | 0 | LOCK VSS LOCKB VCHIP |
+| XLCMP | CMPEN | VCHIP | 0 | LOCK VSS LOCKB VCHIP |
+| XLVM | VMEN | VHI | 0 | LOCK VSS LOCKB VHI |
+| XLZEN | ZEN | VCHIP | 0 | LOCK VSS LOCKB VCHIP |
+| XLPK | PKRST | VCHIP | 1 | VSS LOCK VCHIP LOCKB |
+| XLNR | NRST | VCHIP | 0 | LOCK VSS LOCKB VCHIP |
+| XLPA | PARK | VCHIP | 1 | VSS LOCK VCHIP LOCKB |
+| XL1P, XL1N | SW1P, SW1N | VHI | 0 | LOCK VSS LOCKB VHI |
+| XL2, XL3 | SW2, SW3 | VCHIP | 1 | VSS LOCK VCHIP LOCKB |
+| XLR | SWR | VHI | 0 | LOCK VSS LOCKB VHI |
 
 ## Sequencer behaviour
 
