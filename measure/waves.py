@@ -122,12 +122,6 @@ def integral(t, y, start, stop):
     return sum((tw[i] - tw[i - 1]) * (yw[i] + yw[i - 1]) / 2 for i in range(1, len(tw)))
 
 
-def peak_abs(t, y, start, stop):
-    """The largest |y| over [start, stop], with its sign."""
-    _, yw = window(t, y, start, stop)
-    return max(yw, key=abs)
-
-
 def peak_mean_abs(t, y, start, stop, span):
     """The largest |mean of y over `span`| for windows inside [start, stop], with its sign:
     a sustained current rather than the nanosecond charge of a switching gate."""

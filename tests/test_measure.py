@@ -207,12 +207,11 @@ def test_integral_known_answer_and_sign():
 
 
 @pytest.mark.parametrize("first,second", [(3e-6, -5e-6), (-5e-6, 3e-6)])
-def test_peak_abs_picks_the_larger_magnitude_in_both_orders(first, second):
-    t = ramp(101, 0.0, 100e-6)
-    y = [0.0] * len(t)
-    y[30], y[70] = first, second
-    assert waves.peak_abs(t, y, 0.0, 100e-6) == -5e-6
-    assert waves.peak_abs(t, y, 50e-6, 100e-6) == y[70]
+def test_peak_mean_abs_picks_the_larger_magnitude_in_both_orders(first, second):
+    t = ramp(1001, 0.0, 100e-6)
+    y = [first if 20e-6 <= a < 30e-6 else second if 60e-6 <= a < 70e-6 else 0.0 for a in t]
+    assert waves.peak_mean_abs(t, y, 0.0, 100e-6, 1e-6) == pytest.approx(-5e-6, rel=1e-6)
+    assert waves.peak_mean_abs(t, y, 50e-6, 100e-6, 1e-6) == pytest.approx(second, rel=1e-6)
 
 
 def test_peak_mean_abs_passes_a_step_and_averages_a_spike():
@@ -227,10 +226,10 @@ def test_peak_mean_abs_passes_a_step_and_averages_a_spike():
         waves.peak_mean_abs(t, y, 0.0, 0.5e-6, 1e-6)
 
 
-def test_peak_abs_and_integral_need_samples():
+def test_peak_mean_abs_and_integral_need_samples():
     t = ramp(11, 0.0, 10e-6)
     with pytest.raises(MeasureError):
-        waves.peak_abs(t, [0.0] * len(t), 20e-6, 30e-6)
+        waves.peak_mean_abs(t, [0.0] * len(t), 20e-6, 30e-6, 1e-6)
     with pytest.raises(MeasureError):
         waves.integral(t, [0.0] * len(t), 20e-6, 30e-6)
 
