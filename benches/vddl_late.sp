@@ -16,6 +16,9 @@ vddl_late: VDDL up 1 ms after VCHIP, then lost while armed; store at 3.0 V, beam
 .include cells/pwr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
+* pivrel 1e-5 on top of the fixture's pivtol: without it the tt run stopped at the CLK edge
+* that raises CMPEN in the wake-up ("timestep too small"), as the pd bench did
+.option pivrel=1e-5
 .param tvddl=1m tvddloff=1.45m
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
 .tran 1u 1.6m 0 5u

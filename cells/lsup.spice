@@ -25,10 +25,10 @@ XMO4 OUTB XA VH VH sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * output on a sagging VDDL cannot flip the latch. The PMOS lift the other node to VH, which
 * also holds a shifter on VHI while VCHIP, and so LOCK, is still too low to act. All are off
 * in normal operation and add only their drains.
-XMK0 XA LOCK0 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ~10 x the latch PMOS
-XMC0 IN LOCK0 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds IN below 0.1 V against a buf_1
-XMK1 XB LOCK1 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMC1 INB LOCK1 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMH0 XB LOCK0B VH VH sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak: only leakage opposes it; Vsg <= 0.6 V when VHI > VCHIP
-XMH1 XA LOCK1B VH VH sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMK0 XA LOCK0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; ~5 x the latch PMOS, small drain
+XMC0 IN LOCK0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds IN low against a buf_1
+XMK1 XB LOCK1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMC1 INB LOCK1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMH0 XB LOCK0B VH VH sg13_hv_pmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u ; weak: only leakage opposes it; Vsg <= 0.6 V when VHI > VCHIP
+XMH1 XA LOCK1B VH VH sg13_hv_pmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 .ends lsup
