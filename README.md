@@ -96,23 +96,24 @@ run them yet.
 | row (bench) | limit | tt / ss_cold / ff_hot |
 |---|---|---|
 | vddl_lock_rise (blk_vddl, 0.1 V/ms) | <= 0.98 V | 0.875 / 0.923 / 0.822 V |
-| vddl_lock_fall_margin: falling threshold above the VDDL at which a released shifter follows | >= 0.03 V | 0.112 / 0.063 / 0.189 V |
+| vddl_lock_fall_margin: falling threshold above the VDDL at which a released shifter follows | >= 0.03 V | 0.112 / 0.064 / 0.190 V |
 | vddl_lock_hysteresis | >= 40 mV | 82 / 82 / 78 mV |
 | vddl_lock_dropout: VDDL lost to LOCK | <= 100 us | 42.5 / 50.4 / 28.7 us |
 | vddl_lock_iq_on, vddl_lock_iq_off: uvlo's VCHIP current | <= 6 nA | 3.28, 3.27 / 2.89, 2.89 / 5.36, 4.37 nA |
 | six rows on the parked and released shifters' outputs | within 5 % of the rail | within 0.03 % |
 | vddl_late_loss: store charge, VDDL 1 ms late then lost while armed | -1 to 1 nC | -0.001 / -0.007 / 0.008 nC |
-| vddl_late_store_peak, largest 1 us mean | <= 2 uA | 0.018 / 0.012 / 0.127 uA |
+| vddl_late_store_peak, largest 1 us mean | <= 2 uA | 0.018 / 0.012 / 0.126 uA |
 | vddl_late_swr, _sw1, _sw2, _sw3 | <= 1 uA | 0.028 uA at most |
 | vddl_late_armed, vddl_late_locked | <= 500 us, >= 0.9 | 350.4 us, 1.0 at every corner |
 
-With the lockout, pd at ff_hot gives ipd 24.5 nA (18.9 nA before) and wakeup at tt is unchanged
+With the lockout, pd at ff_hot gives ipd 24.4 nA (18.9 nA before) and wakeup at tt is unchanged
 (ARMED at 365.4 us, reference settled at 121.5 us). The lockout adds 36 MOS and the shifters' lock
 devices 72 to the whole circuit: the wakeup run at tt took 222 s against 191 s before (ngspice's
 own times, both runs side by side on the same machine). blk_vddl costs about 17 CPU-s a corner
-and vddl_late 108 CPU-s at tt alone. The power-up of vddl_late (store and VCHIP ramping together)
-still shows up to 111 uA in SW2 and SW3 and 30 uA in SWR at ff_hot (pu_* figures, no row): VHI
-lags the store while VCHIP is low, an open item of vhi (docs/failures.md).
+and vddl_late 106 CPU-s at tt alone. The power-up of vddl_late (store and VCHIP ramping together)
+still shows up to 104 uA in SW2 and SW3 and 29 uA in SWR at ff_hot (pu_* figures, no row): VHI
+lags the store while VCHIP is low, an open item of vhi (docs/failures.md). The lock devices slow
+a shifter's falling edge by 2.5 % (50 ps at tt, blk_drv) and its rising edge by 0.7 to 0.9 %.
 
 ## Set-up and use
 

@@ -80,13 +80,17 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   charging, VHI was up before VCHIP could lift LOCK (VCHIP below about 1.2 V), so the shifters on
   VHI woke at random and SW2's gate followed VCHIP. Fix: PMOS lock devices on VH in every
   shifter, gated by LOCKB, which is low while VCHIP is down. SWR's peak fell to 64 uA.
+- **The lock devices slowed the shifters' falling edge by 4.7 % (blk_drv, 90 ps at tt).** Their
+  drains load XA, XB, IN and INB. Fix: NMOS 0.5/0.45 um (5 x the latch PMOS is enough) and PMOS
+  0.3/1 um; the falling edge is now 2.5 % (50 ps) and the rising edge 0.7 to 0.9 % slower than
+  without them, and blk_vddl still holds every shifter parked.
 - **VHI sits |Vtp| below the store while VCHIP is down, and the PMOS switches gated at VHI
   conduct (open).** A run of vddl_late with VCHIP held at 0 until 20 us, after the store's
   precharge (tt): VREC, charged from the store through the vmdiode's pass PMOS (its gate at
   VHI), turns off vhi's VSTORE path, so VHI stayed at 2.25 V against the store's 3.0 V, and
   82 to 90 uA left the store. The lockout cannot act without VCHIP. The same lag is behind the
-  power-up figures of vddl_late (pu_swr_peak_ua up to 30 uA, pu_sw2_peak_ua and pu_sw3_peak_ua
-  up to 111 uA at ff_hot, in the first 4 us and the decay of the inductor current they leave).
+  power-up figures of vddl_late (pu_swr_peak_ua up to 29 uA, pu_sw2_peak_ua and pu_sw3_peak_ua
+  up to 104 uA at ff_hot, in the first 4 us and the decay of the inductor current they leave).
   The fix belongs to vhi: a VSTORE path that VREC cannot turn off.
 
 ### sequencer and its loop with the NVC
@@ -157,6 +161,9 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   corner keeps its fast factoring). It sits in that bench and not in the fixture because only
   the pd bench was re-run with it (its three corners); the fixture-wide setting needs a whole
   CI run to check every bench.
+- **vddl_late stopped at tt at the CLK edge that raises CMPEN** ("timestep too small", 1.106 ms)
+  once the shifters' lock devices were halved; ss_cold and ff_hot ran, and the larger devices
+  had run at every corner. Fix: the bench adds `pivrel=1e-5`, as pd does.
 - **CLK cost ~150 time points an edge** (a transistor buffer loaded by nothing but a bridge
   made ~10 ps edges): a 0.6 ms wake-up took 57 s. Fix: CLK carries its 3 fF input load
   straight into its bridge; an 8 ms run takes ~5.7 min.
