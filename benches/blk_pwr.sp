@@ -79,7 +79,8 @@ CW2 SW2 0 10f
 CW3 SW3 0 10f
 CWR SWR 0 10f
 
-XPS VP VN LXA LXB VSTORE VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
+* the VDDL lockout released: LOCK low, LOCKB at VCHIP
+XPS VP VN LXA LXB VSTORE VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR 0 VCHIP vmsece_pwr
 
 * PARAMETER MONITORS
 VMT1 m_text1 0 {text1}

@@ -10,6 +10,7 @@ growup: whole circuit, the beam growing from rest to Voc = 1.0 V over its first 
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/drvr.spice

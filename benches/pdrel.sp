@@ -9,6 +9,7 @@ pdrel: whole circuit, PD asserted on the VM plateau and released, Voc = 2.0 V, V
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/drvr.spice

@@ -9,6 +9,7 @@ secehi: whole circuit, Voc = 1.3 V, VSTORE = 3.0 V (SECE with VREC peaks near 2.
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/drvr.spice

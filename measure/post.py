@@ -4,6 +4,7 @@ bench's figures as `name = value` lines.
     python3 -m measure.post harvest    (vmsece, sece, protect, halfcycle)
     python3 -m measure.post events     (growup, pdrel)
     python3 -m measure.post fault      (lopen)
+    python3 -m measure.post vddl       (vddl_late)
 
 The table (harvest.txt in $SIGNOFF_DIR, or the folder given as the second argument) holds the
 run's settings as monitor columns v(m_voc), v(m_vstore), v(m_tbeam), so the figures use the
@@ -15,7 +16,8 @@ import os
 import sys
 
 from . import harvest, timing
-from .waves import MeasureError, crossings, mean, read_table, value_at, window
+from .waves import (MeasureError, crossings, integral, mean, peak_mean_abs, read_table, value_at,
+                    window)
 
 CP = 18e-9
 FP = 250.0
@@ -175,11 +177,59 @@ def pd_figures(tab):
     }
 
 
+# power switches: (figure, device current vectors); each device's drain current
+SWITCHES = (
+    ("sw1", ("@n.xdut.xana.xpwr.xs1pp.nsg13_hv_pmos[ids]",
+             "@n.xdut.xana.xpwr.xs1pn.nsg13_hv_nmos[ids]",
+             "@n.xdut.xana.xpwr.xs1np.nsg13_hv_pmos[ids]",
+             "@n.xdut.xana.xpwr.xs1nn.nsg13_hv_nmos[ids]")),
+    ("sw2", ("@n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids]",)),
+    ("sw3", ("@n.xdut.xana.xpwr.xs3.nsg13_hv_nmos[ids]",)),
+    ("swr", ("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]",)),
+)
+
+
+def vddl_figures(tab, up=20e-6, quiet=0.5e-3, span=1e-6):
+    """The store and the power switches while VDDL is late and after it is lost while armed.
+
+    VCHIP and the store are up by `up`, VDDL rises at tvddl and falls at tvddloff. The store's
+    charge is counted from `up`. Peak currents are the largest means over `span` (a switch
+    conducting, not a gate's switching charge), taken from `quiet`, once the power-up has
+    settled (the inductor current it leaves decays through the parked loop, tau ~50 us); the
+    power-up's own peaks are printed apart (pu_*)."""
+    t = tab.t
+    vddl = tab["v(m_vddl)"][0]
+    t_on = tab["v(m_tvddl)"][0]
+    t_off = tab["v(m_tvddloff)"][0]
+    end = t[-1]
+    if not up < quiet < t_on < t_off < end:
+        raise MeasureError(f"expected {up:g} < {quiet:g} < tvddl {t_on:g} < tvddloff {t_off:g} "
+                           f"< end {end:g}")
+    armed = crossings(t, tab["v(armed)"], vddl / 2, "rise", t_on, t_off)
+    if not armed:
+        raise MeasureError("ARMED did not rise between VDDL's rise and its loss")
+    istore = tab["i(vstp)"]
+    out = {
+        "armed_us": 1e6 * (armed[0] - t_on),
+        "store_loss_nc": 1e9 * integral(t, istore, up, end),
+        "loss_late_nc": 1e9 * integral(t, istore, up, t_off),
+        "loss_lost_nc": 1e9 * integral(t, istore, t_off, end),
+        "store_peak_ua": 1e6 * abs(peak_mean_abs(t, istore, quiet, end, span)),
+        "pu_store_peak_ua": 1e6 * abs(peak_mean_abs(t, istore, up, quiet, span)),
+    }
+    for name, vectors in SWITCHES:
+        for key, a, b in ((f"{name}_peak_ua", quiet, end), (f"pu_{name}_peak_ua", t[0], quiet)):
+            out[key] = 1e6 * max(abs(peak_mean_abs(t, tab[v], a, b, span)) for v in vectors)
+    lock = tab["v(xdut.xana.lock)"]
+    out["locked_end"] = value_at(t, lock, end) / tab["v(m_vdd)"][0]
+    return out
+
+
 def main(argv):
     modes = {"harvest": harvest_figures, "events": event_figures, "fault": fault_figures,
-             "zcd": zcd_figures, "wakeup": wakeup_figures, "pd": pd_figures}
+             "zcd": zcd_figures, "wakeup": wakeup_figures, "pd": pd_figures, "vddl": vddl_figures}
     if len(argv) < 2 or argv[1] not in modes:
-        print("usage: python3 -m measure.post harvest|events|fault|zcd|wakeup|pd [RUN_FOLDER]",
+        print("usage: python3 -m measure.post harvest|events|fault|zcd|wakeup|pd|vddl [RUN_FOLDER]",
               file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
