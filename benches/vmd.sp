@@ -2,7 +2,9 @@ vmd: VM diode through one beam half cycle into the store, turn-off against the b
 .include cells/vmdiode.spice
 .include cells/vhi.spice
 .include cells/ref.spice
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
+* trtol=1: with the default, some mismatch samples stopped with "timestep too small" at EN's
+* rise or at the comparator's flips
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=1
 
 .param voc=2.0 vstore=2.5 fp=250 cp=18n
 .param ipk={2*3.14159265*fp*cp*voc}
@@ -63,7 +65,7 @@ RENS en_s EN 10k
 CEN EN 0 30f
 
 * THE VM DIODE
-* VSS through a probe: i(vss) is everything the cell draws
+* VSS through a probe: i(vssp) is everything the cell draws
 XVM VREC VSTORE VHI VDDL VSSM IBV EN VMON vmdiode
 VSSP VSSM 0 0
 
@@ -98,22 +100,23 @@ if tr > 0 and tf > tr
   echo "turnoff_us = $&off_us"
   echo "ontime_us = $&on_us"
   let dvs = v(vrec) - v(vstore)
-  let von = -1
-  let voff = -1
+  let von = -1e9
+  let voff = -1e9
   meas tran von find dvs at=$&tr
   meas tran voff find dvs at=$&tf
-  let von = von*1e3
-  let voff = voff*1e3
-  echo "on_drop_mv = $&von"
-  echo "off_drop_mv = $&voff"
+  if von > -1e9 and voff > -1e9
+    let von_mv = von*1e3
+    let voff_mv = voff*1e3
+    echo "on_drop_mv = $&von_mv"
+    echo "off_drop_mv = $&voff_mv"
+  end
 end
 
 * REVERSE CHARGE
-* charge out of the store from 100 us before the zero until EN falls
-let ta = tz - 100u
+* charge out of the store from the zero until EN falls, the cell's own draw included
 let iout = i(vstp)*(i(vstp) gt 0)
 let qrev = -1
-meas tran qrev integ iout from=$&ta to=$&te
+meas tran qrev integ iout from=$&tz to=$&te
 if qrev ge 0
   let qrev_nc = qrev*1e9
   echo "reverse_nc = $&qrev_nc"
@@ -137,12 +140,11 @@ if ioff ne -1 and ibias ne -1
   let ioff_na = (ioff - ibias)*1e9
   echo "en_low_comparator_na = $&ioff_na"
 end
-let pgmin = -1
-let vhmin = -1
-meas tran pgmin min v(xvm.pg) from=$&tb to=$&tlast
-meas tran vhmin min v(vhi) from=$&tb to=$&tlast
-if pgmin ne -1
-  let gate_mv = (vhmin - pgmin)*1e3
+let gdrop = v(vhi) - v(xvm.pg)
+let gmax = -1e9
+meas tran gmax max gdrop from=$&tb to=$&tlast
+if gmax > -1e9
+  let gate_mv = gmax*1e3
   echo "en_low_gate_below_vhi_mv = $&gate_mv"
 end
 rusage time
