@@ -90,10 +90,11 @@ let hl = mean(v(vddl))/2
 let tlast = vecmax(time)
 
 * TURN-ON AND TURN-OFF
+* from before EN rises, so that a glitch at EN's rise counts as the turn-on and turn-off
 let tr = -1
 let tf = -1
-meas tran tr when v(vmon)=$&hl rise=1 from=0.2m to=$&te
-meas tran tf when v(vmon)=$&hl fall=1 from=0.2m to=$&te
+meas tran tr when v(vmon)=$&hl rise=1 from=50u to=$&te
+meas tran tf when v(vmon)=$&hl fall=1 from=50u to=$&te
 if tr > 0 and tf > tr
   let off_us = (tf - tz)*1e6
   let on_us = (tf - tr)*1e6

@@ -15,7 +15,7 @@ XNIBE IB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1
 XNCE  NC EN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cascodes off
 XOE   OUT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XX2E  X2 EN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XZNE  ZE EN VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZPE  Z ENB ZPD VSTORE sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; Z held low: the pass stays off as EN rises
 
 * INPUT PAIR
 * Both wells sit on VSTORE, so MB's current follows VREC - VSTORE as exp(dV / Vt), a factor
@@ -45,8 +45,8 @@ XP2   X2 NA VSTORE VSTORE sg13_hv_pmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=
 * Z falls fast once X2 passes an NMOS threshold. ZK joins Z's pull-up only while ZB is low,
 * a Schmitt action that makes both edges snap. The inverters are long to bound the crowbar
 * current on Z's slow rise.
-XZN   Z X2 ZE VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XZP   Z NA VSTORE VSTORE sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.68u ps=18.68u ; 3 nA
+XZN   Z X2 VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZP   ZPD NA VSTORE VSTORE sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.68u ps=18.68u ; 3 nA
 XZK   ZK NA VSTORE VSTORE sg13_hv_pmos w=18u l=4u ad=6.12p as=6.12p pd=36.68u ps=36.68u ; 6 nA
 XZKS  Z ZB ZK VSTORE sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XBP   ZB Z VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak: low trip

@@ -25,11 +25,45 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
 - **The store fed about 0.9 mA back into VREC.** The stand-in extraction fired while the pass
   PMOS was still on. Fix: EN low during the extraction (the sequencer's VMEN is low in EXT1 and
   EXT2) and the extraction after the beam current's zero.
-- **VM decision slow and corner-dependent (open).** At the current zero the input moves only
-  R_pass x dI/dt, about 0.05 mV/us; at 10 nA the output needs ~80 us to slew after its designed
-  +4 mV threshold, so the early threshold and the late slew cancel only at tt: VMON falls 2.1 us
-  after the zero at tt, 18 us early at ff_hot, and not before the stand-in extraction at
-  ss_cold. 97.6 % of the VM charge still reaches the store at every corner (blk_rect).
+- **VM decision slow and corner-dependent.** At the current zero the input moves only
+  R_pass x dI/dt, about 0.046 mV/us; at 10 nA the old output node (~50 fF) needed ~80 us to slew
+  after its designed +4 mV threshold, so the early threshold and the late slew cancelled only at
+  tt. The bench vmd gave VMON's fall at +1.1 us (tt), +33.6 us (ss_cold, 46 pC back from the
+  store) and -37.7 us (ff_hot) against the current zero. Fix: a new cell. MA and MB (60/8 um)
+  have their wells on VSTORE, so MB's current follows exp(dV / Vt); cascodes keep OUT small;
+  MB's excess over SB (1.09 x MA's current) flows into a diode whose 10x copy is compared with
+  2 nA, and a Schmitt stage (Z with a ZB-gated pull-up) snaps once the copy falls below it.
+  VMON falls 29-34 us after VREC - VSTORE crosses the static threshold at the three corners,
+  where the old cell took ~80 us give or take tens of us. The forward threshold is +2.9 mV at tt (2.6 at ss_cold, 3.3 at ff_hot) against a
+  3 sigma offset of 0.8 mV (20 samples, a static sweep); turn-on needs about +26 mV. VMON now
+  falls 17-45 us before the zero at the three corners, and within -64 to +1 us as mean +- 3
+  sigma of 20 samples.
+- **The threshold moved 1 mV over the corners.** The 10x copy was a 10 um device against a
+  0.5 um diode at L 0.45 um, and its ratio fell from ~15 at tt to ~10 at ff_hot, so the 2 %
+  offset nearly doubled when hot. Fix: the copy is ten fingers of the diode's own size
+  (1/1 um); the static threshold then follows Vt alone.
+- **Crowbar current took the mean to 70 nA.** Inverters on nodes that move at nA (Z rising on
+  3 nA) and a shifter whose two inputs overlapped left the NAND's input half-way for ~0.1 us:
+  60-150 uA spikes and 10-30 pC per edge. Fix: the shifter's inputs ZB and ZBB come from one
+  inverter pair, Z's inverter is weak and long, and Z has the Schmitt pull-up; an edge now costs
+  2-5 pC and the mean current is 52 nA at tt.
+- **The bias took 1 ms to return after EN.** Pulling NA to VSTORE with EN low left 3.5 pF of
+  gate to be pulled back by 5 nA, and at ss_cold the pass turned on at VREC - VSTORE = -21 mV
+  while DA still lagged (the store fed Cp). Fix: EN low cuts the branches only (cascode gates to
+  VSTORE, the IB mirror off, X2 high) and NA and DA float, so they hold through an extraction;
+  the hysteresis sink is a copy of IB, which settles in tens of us, so a lagging DA cannot turn
+  the pass on below VSTORE. From a long EN-low time the gate lines settle within 2 mV in 0.31 ms
+  (tt) and 0.49 ms (ss_cold); with EN rising 0.21 ms before VREC reaches VSTORE, the turn-off
+  still came at -17 us (ss_cold).
+- **The pass turned on for 3 ns as EN rose.** With EN low, Z was let float high (to cut its
+  pull-up current), which the NAND read as "on" the moment EN rose, with VREC 0.56 V below
+  VSTORE. Fix: Z is held low with EN low and its pull-up is cut by a switch on ENB instead; the
+  vmd bench's turn-on measure starts before EN rises.
+- **"Timestep too small" at the comparator's flips.** Current-starved inverters (a long device
+  in series with a short one) left internal nodes of a few fF; 2 of 40 mismatch runs stopped at
+  the turn-off, and one at EN's 10 ns edge. abstol 1e-12, reltol 2e-4, gmin and trap each failed
+  more often. Fix: single long-channel inverters, and trtol=1 in the bench (63 of 63 runs then
+  finished).
 
 ### core
 - **pkd's held value drooped ~10 mV before PEAK.** The input pairs' tails follow VREC down and
@@ -111,6 +145,14 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   period in IDLE clears it. `make flow` then routes with 0 violations and positive slacks.
 
 ## Benches and measurements
+- **The nvc bench set no latch in the first half cycle.** A beam current from VSS into VP
+  lifted both terminals together on their 10 pF. Fix: the source sits across VP and VN, in
+  parallel with Cp.
+- **The old low terminal set again after the clear (nvc bench).** The extraction stand-in
+  still held VP at VSS when NRST fell, and the 1.2 % of 2 Voc left on Cp after 20 us put VN 65
+  mV below VSS. Fix: the stand-in lasts 30 us (0.1 % left) and ends 5 us before the clear, as
+  EXT1 ends before EXT2 and nclr's pulse; the second half cycle then runs until its latch sets
+  (up to 0.86 ms after the clear at Voc 0.4 V, ss_cold).
 - **The dead-start figure passed with the reference off.** The bench measured settling to the
   run's own final value, and a reference stuck at zero "settled" at 3 pA (found by the planted
   fault ref_kick_wrong_line). Fix: below 5 nA (the design current is 13-35 nA over the corners)
