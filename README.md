@@ -57,6 +57,14 @@ signoff/pending with their reason.
 | protect_lxb, sece_lxb, vmsece_lxb (project): max V(LXB) once the supplies are up | <= 3.6 V | 3.161 V (protect, ss_cold) | protect 3.115 (tt), 3.161 (ss_cold); sece 2.757 (tt); the other corners and vmsece not run since the change | schematic | met where run |
 | pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.216 V (ff_hot, 3.0 V) | 2.102-3.216 V | schematic | met |
 | pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 15.3 pJ (ff_hot, 3.0 V) | 3.0-15.3 pJ | schematic | met |
+| vmd_turnoff (project): VMON's fall minus the beam current's zero, VM diode alone, Voc 2.0 V, VSTORE 2.5 V | -70 to +10 us | -45.2 us (ff_hot) | -45.2 to -17.3 us (tt -33.1) | schematic | met |
+| vmdiode_mismatch (project): the same, mean +- 3 sigma of 20 samples | -70 to +10 us | -63.8 us (ff_hot) | -63.8 to +1.1 us | schematic | met |
+| vmd_reverse (project): charge out of the store from the current's zero until EN falls | <= 0.02 nC | 0.0057 nC (ff_hot) | 0.0021-0.0057 nC | schematic | met |
+| vmd_current (project, tt only): the VM diode's mean current over the half cycle, IB included | <= 60 nA | 51.3 nA (tt) | | schematic | met |
+| vmd_en_low_current, vmd_en_low_gate (project): comparator current and pass gate below VHI with EN low | +-1 nA, +-10 mV | 0.149 nA (ff_hot), 0.00002 mV | | schematic | met |
+| nvc_one_set (project): one latch set in each of two half cycles, the low terminal's, Voc 0.4, 1.0, 3.0 V | 1 | 1 (all nine runs) | | schematic | met |
+| nvc_mismatch (project): NVC trip below VSS, the shallower half cycle, mean - 3 sigma of 20 samples, Voc 1.0 V | >= 35 mV | 41.4 mV (ss_cold) | 41.4-52.4 mV | schematic | met |
+| nvc_trip_deep (project): the deeper half cycle, mean + 3 sigma of 20 samples, Voc 1.0 V | <= 200 mV | 62.5 mV (ff_hot) | 51.7-62.5 mV | schematic | met |
 
 All figures: `signoff run signoff/vmsece.toml` on a clean clone with an empty HOME (`bash
 .ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted).
@@ -87,6 +95,17 @@ sooner than the drvp it replaces (blk_pwr), and a nominal zcd run at tt, VSTORE 
 sim signoff/vmsece.toml zcd --corner tt --samples 0`) gave -43.4 ns against -42.9 ns with the
 drvp in the same deck. The zcd row's mismatch runs were not repeated. The bench blk_pwr takes
 11-20 s a run (six runs).
+
+
+The vmd and nvc rows come from `signoff sim signoff/vmsece.toml vmd --corner tt,ss_cold,ff_hot`
+with `--samples 0` and `--samples 20`, and the same for nvc with `--at voc=0.4,1.0,3.0` (nominal)
+and `--at voc=1.0` (20 samples). With two runs sharing a busy machine, a vmd run took 4.7-8.2
+CPU-s and an nvc run 6.2-10.3 CPU-s, so the two benches add about 14 CPU-minutes to the
+sign-off run (63 and 69 runs). The window of vmd_turnoff holds the VM charge lost by an early
+turn-off to 1 % of the half cycle's energy (108 nJ at gain 3.0: a charge of (1/2) (dI/dt) t^2
+missing from this half cycle and from the next, with dI/dt = 88.8 uA/ms, gives 70 us), and a
+late one to 10 us (4.4 pC fed back). The whole-circuit benches have not been run with the new
+vmdiode.
 
 
 The bench vmsece at typical shows both modes in each half cycle: voltage-mode conduction into

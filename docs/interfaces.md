@@ -26,7 +26,7 @@ buffer (transistors, on VDDL) and an lsup level shifter.
 | cell | ports | levels and roles |
 |---|---|---|
 | nvc | VP VN VREC VCHIP VDDL VSS IB EN NRST PARK POLP POLN | cross-coupled sg13_hv_pmos VP,VN -> VREC; two sg13_hv_nmos switches VP->VSS, VN->VSS. Each switch is SET by a common-gate comparator when its drain dips below VSS (tens of mV) and held by a latch until NRST goes low. IB: core sinks the NVC bias (20 nA typical) from it, so IB is a diode-connected sg13_hv_pmos to VCHIP inside nvc. EN, NRST, PARK: VCHIP-level inputs; EN high biases the comparators (EN low: zero current); NRST low clears both latches; PARK high forces both switches on whatever the latches hold. POLP, POLN: VDDL-level outputs; POLP high = the VP switch is on (VP is the low terminal). |
-| vmdiode | VREC VSTORE VHI VDDL VSS IB EN VMON | common-gate comparator VREC vs VSTORE drives the pass PMOS VREC->VSTORE (bulk = max(VREC, VSTORE)); gate driver on VHI. IB: core sources the bias (20 nA typical) into it, so IB is a diode-connected sg13_hv_nmos to VSS inside vmdiode. EN: VHI-level input; EN low forces the pass gate to VHI and zero comparator current. VMON: VDDL-level output, high while the pass PMOS conducts. Designed forward turn-off threshold above its 3 sigma offset, with hysteresis. |
+| vmdiode | VREC VSTORE VHI VDDL VSS IB EN VMON | common-gate comparator VREC vs VSTORE drives the pass PMOS VREC->VSTORE (bulk = max(VREC, VSTORE)); gate driver on VHI. IB: core sources the bias (20 nA typical) into it, so IB is a diode-connected sg13_hv_nmos to VSS inside vmdiode. EN: VHI-level input; EN low forces the pass gate to VHI and zero comparator current (the 20 nA into IB still flows to VSS); the gate lines then float and hold, so after an extraction the comparator is ready at once, while after a long EN-low time (wake-up) it needs up to 0.5 ms (ss_cold) before its forward threshold is right. VMON: VDDL-level output, high while the pass PMOS conducts. Forward turn-off threshold VREC - VSTORE = +2.9 mV at tt (2.6-3.3 mV over the corners, 3 sigma offset 0.8 mV), turn-on about +26 mV. The comparator draws its branch currents from VSTORE and VREC: 51 nA in all at tt over a VM half cycle, IB included. |
 | core | VREC LXA VDDL VCHIP VSS IREF PKRST ZEN CMPEN PEAK ZC BIASOK IBN IBV | three subcircuits core_pkd, core_zcd, core_bias in one file and a wrapper core. IREF: ref sinks the reference current from it (IREF is a diode-connected sg13_hv_pmos to VCHIP in core_bias). PKRST, ZEN, CMPEN: VCHIP-level inputs. CMPEN high biases pkd and the bias mirrors (low: zero current). PKRST high clamps the track capacitor and VREC to VSS. ZEN high biases the zcd's output branches (the zcd's current is drawn only while ZEN is high); ZC = 0 while ZEN is low. PEAK, ZC, BIASOK: VDDL-level outputs. PEAK high when VREC has turned down by about 25 mV from the held maximum, and only after the held value has passed about 100 mV. ZC high while LXA is above the trip point (a few mV below VSS, a designed offset that cancels the loop's mean delay), low below it. BIASOK high once the mirrored reference current flows. IBN: core sinks the nvc bias from it. IBV: core sources the vmdiode bias into it. |
 | ref | VCHIP VSS PDH IREF | nanoamp beta multiplier with start-up kick; PDH is a VCHIP-level input, high = power-down with zero current; starts from a dead VCHIP. IREF sinks about 20 nA from core's diode-connected PMOS. |
 | vhi | VCHIP VSTORE VREC VHI | highest-rail selector; hold capacitor at least 10 x the gate charge it serves. |

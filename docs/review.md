@@ -8,8 +8,8 @@ quoted are in the README's results table with their runs.
 | # | finding | how the design answers it | run or test that shows it | state |
 |---|---|---|---|---|
 | R1 | PEAK re-fires after every extraction | PKRST is a level that clamps the track and VREC to VSS from EXT2 until exactly one POL is set in the next half cycle, through PD, until ARMED and after time-outs (rtl/seq.sv); PEAK needs the held value above ~110 mV (core_pkd's qualifier) | benches vmsece and sece print extractions and FAULTs per period (project rows vmsece_extractions, vmsece_faults, sece_extractions, sece_faults: 2 and 0); blk_pkd prints fires_pkrst = 0 and fires_lowamp = 0 | see the rows in the README; the PD-in-VM-then-release run is not built (pending `pd_release`) |
-| R2 | VM to SECE hand-off | PEAK is blanked in the logic while VMON is high and a VM half cycle triggers on VMON falling; VMEN low in EXT1, EXT2 and PD forces the pass gate to VHI; vmdiode has a designed +4 mV turn-off and ~+20 mV turn-on threshold | bench vmsece (gain, one extraction a half cycle); blk_rect (vm_vmon_delay_us at three corners) | the fixed-seed mismatch run of the vmdiode turn-off is not built (pending `vmdiode_mismatch`); VMON falls 18 us early at ff_hot and late at ss_cold in blk_rect (docs/failures.md) |
-| R3 | NVC comparators cannot sense their own switch | each NVC switch is set by its common-gate comparator on a dip ~55 mV below VSS and latched until NRST; POL = which is set; PARK forces both | blk_rect: one latch set per half cycle at Voc 2.0, 1.0 and 0.4 V, three corners | the Voc 3.0 V case and the fixed-seed mismatch run of the NVC trip are not built (pending `nvc_mismatch`) |
+| R2 | VM to SECE hand-off | PEAK is blanked in the logic while VMON is high and a VM half cycle triggers on VMON falling; VMEN low in EXT1, EXT2 and PD forces the pass gate to VHI; the vmdiode's forward turn-off threshold is +2.9 mV against a 3 sigma offset of 0.8 mV, turn-on about +26 mV | bench vmsece (gain, one extraction a half cycle); bench vmd: rows vmd_turnoff, vmdiode_mismatch (20 samples, mean +- 3 sigma), vmd_reverse, vmd_en_low_current, vmd_en_low_gate at three corners | met on the schematic (figures in the README); review R17 is answered by the same cell |
+| R3 | NVC comparators cannot sense their own switch | each NVC switch is set by its common-gate comparator on a dip ~50 mV below VSS and latched until NRST; POL = which is set; PARK forces both | blk_rect at Voc 2.0, 1.0 and 0.4 V; bench nvc: rows nvc_one_set (Voc 0.4, 1.0 and 3.0 V, three corners), nvc_mismatch and nvc_trip_deep (20 samples, mean - 3 sigma and mean + 3 sigma, Voc 1.0 V) | met on the schematic (figures in the README) |
 | R4 | inductor left floating, no time base for non-overlap | IDLE parks the inductor (SW2 + SW3 on); SW1's drivers are ~20 ns slow both ways, SW3's fast, SW2 fast off and slow on, all by transistor timing stages (drvn, drvp); SWR's driver (drvr) turns it on once LXB has left VSS, so after SW2 has let go; EXT2 ends on the ZC level | whole-circuit benches print max V(LXB), min V(LXA), max V(LXA) - V(VHI) | the inductor-open run is not built (pending `inductor_open`); LXB's overshoot at SWR's late turn-on (3.3-4.1 V in CI's run of 2026-12-22) is answered by drvr (review R16; rows pwr_lxb, protect_lxb, sece_lxb, vmsece_lxb; figures in the README) |
 | R5 | PD entry parks a charged beam | PD rising in IDLE with Cp charged forces one extraction first; in EXT1/EXT2 the extraction finishes; then park, then biases off | logic bench cases "PD on the VM plateau", "PD during EXT1"; bench pd asserts PD on the VM plateau and prints the store's current and extractions after PD | see the pd row in the README |
 | R6 | ZCD budget and bench | zcd trip a designed -4 to -5 mV (cancels the loop's mean delay), input devices L = 2 um, ZEN gates the output branches, the bench is the real sequence | bench zcd (error_ns, 20 fixed-seed samples at VSTORE 1.8 and 3.0 V, every corner) | met on the schematic in CI's run of 2026-12-22: mean +- 3 sigma -121.4..+86.2 ns over the corners and both VSTORE (README); the row is the drawn core's: the core is drawn (signoff/core.toml, its zcd_lead row met at three corners), and the row's 20 samples on its extracted netlist have not been run |
