@@ -38,7 +38,8 @@ table with the run that made them.
      - serious
      - each switch is set on its terminal's dip below VSS (tens of mV) and latched until NRST;
        POL says which is set; PARK sets both
-     - nvc rows (one latch a half cycle at Voc 0.4, 1.0 and 3.0 V) and nvc_mismatch
+     - nvc_one_set (one latch a half cycle at Voc 0.4, 1.0 and 3.0 V), nvc_mismatch and
+       nvc_trip_deep (the trip below VSS, 20 samples, 3 sigma, every corner)
    * - R4
      - The inductor left floating at an exit, no time base for the non-overlap, a missed ZC
        building tens of mA
@@ -137,8 +138,11 @@ table with the run that made them.
    * - R17
      - The VM diode's turn-off moves with the corner (18 us early at ff_hot, late at ss_cold)
      - medium
-     - a faster decision stage once the threshold is crossed
-     - vmd rows at every corner, vmdiode_mismatch
+     - the pair's wells on VSTORE, cascodes, and a current comparator with a Schmitt decision
+       stage: VMON falls 17-45 us before the beam current's zero at every corner, with
+       almost no charge back from the store
+     - vmd_turnoff, vmd_reverse, vmd_current, vmd_en_low_current, vmd_en_low_gate (bench vmd,
+       every corner); vmdiode_mismatch (20 samples, 3 sigma)
    * - R18
      - The sign-off run does not fit CI (~600 CPU-minutes)
      - high
