@@ -14,7 +14,7 @@ blk_pwr: power stage through one extraction, EXT1 -> EXT2 -> IDLE, from a charge
 .param text2={text1+tzero+100n}
 .param i0={vcp*sqrt(cp/lx)*exp(-r2/(2*lx)*tzero)}
 .param tidle={text2+(lx/r2)*ln(1+i0*r2/vstore)+tshift}
-.param tstop={tidle+1u}
+.param tstop={tidle+10u}
 
 .include cells/lsup.spice
 .include cells/drvn.spice
@@ -41,7 +41,7 @@ CDL VDDL 0 100n
 VRCS vrec_s 0 PWL(0 0 1u 0 4u {vcp} {text2} {vcp} {text2+20n} 0)
 RREC vrec_s VREC 10k
 CREC VREC 0 300f
-XVHI VCHIP VSTORE VREC VHI vhi
+XVHI VCHIP VSTORE VREC VHI 0 vhi
 
 * STORE, 0.1 ohm series resistance (i(vstp) > 0 out of the store)
 CST VST_C 0 {cstore}
@@ -79,7 +79,9 @@ CW2 SW2 0 10f
 CW3 SW3 0 10f
 CWR SWR 0 10f
 
-XPS VP VN LXA LXB VSTORE VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
+* i(vspw) > 0 from the store into the power stage
+VSPW VSTORE VST_P 0
+XPS VP VN LXA LXB VST_P VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
 
 * PARAMETER MONITORS
 VMT1 m_text1 0 {text1}
@@ -157,10 +159,12 @@ echo "transfer_pct = $&transfer_pct"
 echo "iend_ma = $&iend_ma"
 
 * IDLE STORE CURRENT
-let tend = t3 + 0.9u
-meas tran iidle find i(vstp) at=$&tend
-let istore_idle_ua = iidle*1e6
-echo "istore_idle_ua = $&istore_idle_ua"
+* into the power stage, settled 5-10 us after the return to IDLE; vhi's own draw is in blk_vhi
+let tia = t3 + 5u
+let tib = t3 + 10u
+meas tran iidle avg i(vspw) from=$&tia to=$&tib
+let istore_idle_na = iidle*1e9
+echo "istore_idle_na = $&istore_idle_na"
 
 set wr_singlescale
 set wr_vecnames

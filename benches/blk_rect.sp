@@ -62,7 +62,7 @@ Rpk pk_s PARK 10k
 * ---- the cells ----
 Xnvc VP VN VREC VCHIP VDDL 0 IBN ENN NRST PARK POLP POLN nvc
 Xvm VREC VSTORE VHI VDDL 0 IBV ENV VMON vmdiode
-Xvhi VCHIP VSTORE VREC VHI vhi
+Xvhi VCHIP VSTORE VREC VHI 0 vhi
 
 * ---- next-stage and wire loads ----
 * VREC: core pkd input and track switch 1 pF, wire 0.3 pF

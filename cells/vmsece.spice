@@ -41,7 +41,7 @@ CWBOK BIASOK VSS 10f
 * ---- beam side: NVC, VM diode, highest rail
 XNVC VP VN VREC VCHIP VDDL VSS IBN CMPENH NRSTH PARKH POLP POLN nvc
 XVMD VREC VSTORE VHI VDDL VSS IBV VMENH VMON vmdiode
-XVHI VCHIP VSTORE VREC VHI vhi
+XVHI VCHIP VSTORE VREC VHI VSS vhi
 * ---- detectors, bias and reference
 XCORE VREC LXA VDDL VCHIP VSS IREF PKRSTH ZENH CMPENH PEAK ZC BIASOK IBN IBV core
 XREF VCHIP VSS PDH IREF ref
