@@ -79,9 +79,10 @@ CW2 SW2 0 10f
 CW3 SW3 0 10f
 CWR SWR 0 10f
 
-* i(vspw) > 0 from the store into the power stage
+* i(vspw) > 0 from the store into the power stage; the VDDL lockout released (LOCK low, LOCKB
+* at VCHIP)
 VSPW VSTORE VST_P 0
-XPS VP VN LXA LXB VST_P VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
+XPS VP VN LXA LXB VST_P VCHIP VHI VDDL 0 SW1P SW1N SW2 SW3 SWR GR 0 VCHIP vmsece_pwr
 
 * PARAMETER MONITORS
 VMT1 m_text1 0 {text1}

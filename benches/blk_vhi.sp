@@ -40,7 +40,7 @@ CWVHI VHI 0 300f
 VLD ld 0 PWL(0 0 {tl1} 0 {tl1+0.5n} {vddl} {tl2} {vddl} {tl2+0.5n} 0)
 XBLD LDB ld VDDL 0 sg13g2_buf_1
 CWLD LDB 0 10f
-XLLD LDB VDDL VHI 0 LDH LDHB lsup
+XLLD LDB VDDL VHI 0 LDH LDHB 0 0 VHI VHI lsup
 XDLD LDH VHI 0 GL drvp
 XGL GL 0 cap_cmim w=35u l=35u
 

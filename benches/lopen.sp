@@ -9,6 +9,7 @@ lopen: whole circuit with the inductor open, Voc = 1.0 V, VSTORE = 3.0 V, CLK ru
 .include cells/core.spice
 .include cells/ref.spice
 .include cells/lsup.spice
+.include cells/uvlo.spice
 .include cells/drvn.spice
 .include cells/drvp.spice
 .include cells/drvr.spice

@@ -45,19 +45,22 @@ XVHI VCHIP VSTORE VREC VHI VSS vhi
 * ---- detectors, bias and reference
 XCORE VREC LXA VDDL VCHIP VSS IREF PKRSTH ZENH CMPENH PEAK ZC BIASOK IBN IBV core
 XREF VCHIP VSS PDH IREF ref
+* ---- VDDL under-voltage lockout: LOCK (and LOCKB, low) holds every shifter at its parked
+*      level (the level that RSTN low gives) while VDDL is below its threshold
+XUV VDDL VCHIP VSS LOCK LOCKB uvlo
 * ---- level shifters for the analog controls (VDDL -> VCHIP, or VHI where the gate must
-*      hold off a node that can rise above VCHIP)
-XLREF REFEN VDDL VCHIP VSS REFENH PDH lsup
-XLCMP CMPEN VDDL VCHIP VSS CMPENH CMPENB lsup
-XLVM VMEN VDDL VHI VSS VMENH VMENB lsup
-XLZEN ZEN VDDL VCHIP VSS ZENH ZENB lsup
-XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB lsup
-XLNR NRST VDDL VCHIP VSS NRSTS NRSTB lsup
+*      hold off a node that can rise above VCHIP); the LOCK port sets the parked level
+XLREF REFEN VDDL VCHIP VSS REFENH PDH LOCK VSS LOCKB VCHIP lsup
+XLCMP CMPEN VDDL VCHIP VSS CMPENH CMPENB LOCK VSS LOCKB VCHIP lsup
+XLVM VMEN VDDL VHI VSS VMENH VMENB LOCK VSS LOCKB VHI lsup
+XLZEN ZEN VDDL VCHIP VSS ZENH ZENB LOCK VSS LOCKB VCHIP lsup
+XLPK PKRST VDDL VCHIP VSS PKRSTH PKRSTB VSS LOCK VCHIP LOCKB lsup
+XLNR NRST VDDL VCHIP VSS NRSTS NRSTB LOCK VSS LOCKB VCHIP lsup
 * ---- NVC latches' clear: the logic's NRST, and a pulse at every ZEN fall (no CLK edge needed)
 XNCL NRSTB ZENH VCHIP VSS NRSTH nclr
-XLPA PARK VDDL VCHIP VSS PARKH PARKB lsup
+XLPA PARK VDDL VCHIP VSS PARKH PARKB VSS LOCK VCHIP LOCKB lsup
 * ---- power stage: shifters, drivers and switches
-XPST VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR vmsece_pwr
+XPST VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR LOCK LOCKB vmsece_pwr
 * ---- estimated wire loads: logic nets 10 fF (about 50 um of Metal2), shifted control nets
 *      30 fF (150 um), VREC and VHI 300 fF (long analog routes), pins 1 pF (pad and ESD)
 CWREC VREC VSS 300f
@@ -75,17 +78,19 @@ CWE4 PKRSTH VSS 30f
 CWE5 ZENH VSS 30f
 CWE6 VMENH VSS 30f
 CWE7 PDH VSS 30f
+CWLK LOCK VSS 60f
+CWLKB LOCKB VSS 60f
 .ends vmsece_ana
 
 * The power stage on its own, so that its block bench holds the same instances: the shifters,
 * drivers and switches of SW1P, SW1N, SW2, SW3 and SWR with their wire loads. GR, SWR's gate,
 * is a port because the benches take the flyback's end from it.
-.subckt vmsece_pwr VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR
-XL1P SW1P VDDL VHI VSS S1PH S1PB lsup
-XL1N SW1N VDDL VHI VSS S1NH S1NB lsup
-XL2 SW2 VDDL VCHIP VSS S2H S2B lsup
-XL3 SW3 VDDL VCHIP VSS S3H S3B lsup
-XLR SWR VDDL VHI VSS SRH SRB lsup
+.subckt vmsece_pwr VP VN LXA LXB VSTORE VCHIP VHI VDDL VSS SW1P SW1N SW2 SW3 SWR GR LOCK LOCKB
+XL1P SW1P VDDL VHI VSS S1PH S1PB LOCK VSS LOCKB VHI lsup
+XL1N SW1N VDDL VHI VSS S1NH S1NB LOCK VSS LOCKB VHI lsup
+XL2 SW2 VDDL VCHIP VSS S2H S2B VSS LOCK VCHIP LOCKB lsup
+XL3 SW3 VDDL VCHIP VSS S3H S3B VSS LOCK VCHIP LOCKB lsup
+XLR SWR VDDL VHI VSS SRH SRB LOCK VSS LOCKB VHI lsup
 * ---- gate drivers. Non-overlap by the timing stage of each driver (transistor delays):
 *  SW1 turns on ~20 ns after SW3 is off and off ~20 ns after SW3 is on (both edges slow);
 *  SW3 is fast both ways; SW2 is fast off and ~5 ns slow on. SWR (drvr) turns on as soon as
