@@ -9,14 +9,15 @@ blk_vhi: highest-rail selector from power-up through rails 30 mV apart, with a g
 .option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
 
 * PHASES
-* The store is up first and VCHIP ramps over it at 20 us, as with VDDL late. The bias settles by
-* 300 us. Phase A holds VSTORE at {vstore}, phase B puts it 30 mV over VCHIP, phase C 30 mV
-* under. Each phase is read at its end, and the load switches once in phase A.
-.param ta=480u tb=880u tc=1280u
+* The store is up first, and VREC is charged to it as the VM diode's pass PMOS does, until VCHIP
+* ramps at 20 us (VDDL late). PKRST then clamps VREC. The bias settles by 300 us. Phase A holds
+* VSTORE at {vstore}, phase B puts it 30 mV over VCHIP, phase C 30 mV under. The gap is read just
+* before VCHIP ramps and at the end of each phase, and the load switches once in phase A.
+.param tchip=20u ta=480u tb=880u tc=1280u
 .param tl1=400u tl2=420u
 
 * SUPPLIES
-VCHS vchip_s 0 PWL(0 0 20u 0 30u {vdd})
+VCHS vchip_s 0 PWL(0 0 {tchip} 0 {tchip+10u} {vdd})
 RCH vchip_s VCHIP 10
 CCH VCHIP 0 100n
 VDLS vddl_s 0 PWL(0 0 1u {vddl})
@@ -25,7 +26,8 @@ CDL VDDL 0 100n
 VSTS vst_s 0 PWL(0 0 1u {vstore} 500u {vstore} 501u {vdd+0.03} 900u {vdd+0.03} 901u {vdd-0.03})
 RST vst_s VSTORE 10
 CST VSTORE 0 100n
-RREC VREC 0 10k
+VRCS vrec_s 0 PWL(0 0 1u 0 3u {vstore} {tchip+20u} {vstore} {tchip+21u} 0)
+RREC vrec_s VREC 10k
 CREC VREC 0 300f
 
 * SELECTOR
@@ -45,6 +47,7 @@ XDLD LDH VHI 0 GL drvp
 XGL GL 0 cap_cmim w=35u l=35u
 
 * PARAMETER MONITORS
+VMTU m_tchip 0 {tchip}
 VMTA m_ta 0 {ta}
 VMTB m_tb 0 {tb}
 VMTC m_tc 0 {tc}
@@ -54,9 +57,10 @@ VMT2 m_tl2 0 {tl2}
 .tran 1u {tc} 0 2u
 
 .control
-save v(vhi) v(vchip) v(vstore) i(vpc) i(vps) v(m_ta) v(m_tb) v(m_tc) v(m_tl1) v(m_tl2)
+save v(vhi) v(vchip) v(vstore) i(vpc) i(vps) v(m_tchip) v(m_ta) v(m_tb) v(m_tc) v(m_tl1) v(m_tl2)
 run
 
+let tu = v(m_tchip)[0] - 1u
 let ta = v(m_ta)[0]
 let tb = v(m_tb)[0]
 let tc = v(m_tc)[0]
@@ -71,10 +75,14 @@ echo "vhi_powerup_max_v = $&vhimax"
 * GAP TO THE TOP RAIL
 let top = (v(vchip) + v(vstore) + abs(v(vchip) - v(vstore)))/2
 let gap = top - v(vhi)
+meas tran gapu find gap at=$&tu
 meas tran gapa find gap at=$&ta
 meas tran gapb find gap at=$&tb
 meas tran gapc find gap at=$&tc
-let gapmax = gapa
+let gapmax = gapu
+if gapa gt gapmax
+  let gapmax = gapa
+end
 if gapb gt gapmax
   let gapmax = gapb
 end

@@ -39,7 +39,7 @@ XNR NX NB VSS VSS sg13_hv_nmos w=0.5u l=50u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XK1 NG S VHI VHI sg13_hv_pmos w=0.5u l=50u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ long: kick below ~1 uA
 XK2 NB S VHI VHI sg13_hv_pmos w=0.5u l=50u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XK3 S PG VHI VHI sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCS S VSS cap_cmim w=10u l=10u
+XCS S VSS cap_cmim w=10u l=10u  $ 150 fF: S stays low while VHI ramps
 
 * COMPARATOR
 * Common-gate pair, each PMOS in its own well on its source. OUT rises when VSTORE passes VCHIP
