@@ -86,14 +86,37 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   device under the input device instead shared its channel charge with the output at once and
   turned the backup on with SW2 still conducting (a 65 mA spike from the store). Fix: the long
   device sits above the input device with its gate on VH.
-- **SWR leaks from the store in IDLE when VSTORE is within |Vtp| of VCHIP (open).** In
-  blk_pwr at VSTORE 3.0 V, tt and ss_cold, the store gives 9-11 uA through SWR and SW2 after one
-  extraction. In vhi's dead zone VHI sits 0.3-0.6 V below VSTORE, and each extraction's gate
-  charge (SW1's and SWR's gates and drivers, ~15 pC from the 34 pF hold) lowers it by another
-  0.2-0.3 V, while SWR's off level is VHI. Fast and hot at VCHIP 2.7 V it is 43 uA. The SWR
-  driven by drvp drew 8.6 uA (tt) and 37 uA (ff_hot, 2.7 V) in the same runs, so the leak is
-  not new. The same dead zone puts LXA 0.5 V over VHI at EXT1's start
-  (ss_cold, V_P 3.1 V). A fix belongs in vhi (VHI at the top rail) or in SWR's off level.
+- **SWR leaked from the store in IDLE when VSTORE was within |Vtp| of VCHIP.** In blk_pwr at
+  VSTORE 3.0 V, tt and ss_cold, the store gave 9-11 uA through SWR and SW2 after one
+  extraction, and 43 uA fast and hot at VCHIP 2.7 V. In vhi's dead zone VHI sat 0.3-0.6 V below
+  VSTORE, and each extraction's gate charge (SW1's and SWR's gates and drivers, ~15 pC from the
+  34 pF hold) lowered it by another 0.2-0.3 V, while SWR's off level is VHI. The same dead zone
+  put LXA 0.5 V over VHI at EXT1's start (ss_cold, V_P 3.1 V). Fix: vhi closes a switch from
+  VCHIP or from VSTORE onto VHI, picked by a nA comparator with hysteresis (see vhi). The
+  store's settled IDLE current into the power stage is now 0-3.9 nA over the corners and
+  6.0 nA fast and hot at 2.7 V (row pwr_idle_store, at most 10 nA).
+- **LXB now overshoots more at EXT2's start (not a failure of a row).** SWR's gate starts from
+  the top rail instead of up to 0.6 V below it, so drvr takes longer to pull it under VSTORE
+  less |Vtp|. max V(LXB) in blk_pwr rose from 3.22 to 3.48 V (ff_hot, 3.0 V) and reaches 3.45 V
+  at ss_cold with VCHIP 3.3 V, against the 3.6 V row.
+
+### vhi
+- **The start-up kick into NG alone left the self-cascode bias at 1-2 uA.** The triode device's
+  gate NB had no current, so N2 could not conduct and the mirror never took over from the kick.
+  Fix: the kick charges NG and NB together.
+- **The bias took hundreds of microseconds to settle after the kick (tt: 12 nA at 100 us
+  against 1.5 nA settled).** The kick overcharged ~300 fF of 0.5/50 um unit gates on NG, and the
+  loop relaxes at its own nA current. Fix: units of 0.5/10 um (a fifth of the gate area) and the
+  pair that sets the current at 0.5/50 um: 3.6 nA at 100 us against 2.6 nA settled.
+- **The comparator decided 32 us after VSTORE passed VCHIP at power-up (ss_cold).** A 37 fF
+  capacitor on S was lifted to 2.2 V by VHI's ramp through the kick devices' gates, so the
+  kick was weak. Fix: 150 fF, and the decision comes within 0.2 us.
+- **Three unit devices in place of one 1.5 um device gave a fifth of the bias current.** The
+  wide device is stronger than its width suggests (narrow-width effect), so it had set a larger
+  ratio. The units are kept for matching, with K = 4.
+- **blk_vhi stopped with "timestep too small" at the load's edge** (tt, an 800 um PMOS as the
+  gate load, its source on the store's 10 ohm node), and with abstol 1e-12 at VCHIP's ramp at
+  every other corner. Fix: a cap_cmim of the same charge as the load, with abstol 1e-15.
 
 ### uvlo (VDDL lockout)
 - **A long PMOS as the nA load stopped the supply ramp with "timestep too small".** The first
@@ -126,14 +149,16 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   drains load XA, XB, IN and INB. Fix: NMOS 0.5/0.45 um (5 x the latch PMOS is enough) and PMOS
   0.3/1 um; the falling edge is now 2.5 % (50 ps) and the rising edge 0.7 to 0.9 % slower than
   without them, and blk_vddl still holds every shifter parked.
-- **VHI sits |Vtp| below the store while VCHIP is down, and the PMOS switches gated at VHI
-  conduct (open).** A run of vddl_late with VCHIP held at 0 until 20 us, after the store's
+- **VHI sat |Vtp| below the store while VCHIP was down, and the PMOS switches gated at VHI
+  conducted.** A run of vddl_late with VCHIP held at 0 until 20 us, after the store's
   precharge (tt): VREC, charged from the store through the vmdiode's pass PMOS (its gate at
   VHI), turns off vhi's VSTORE path, so VHI stayed at 2.25 V against the store's 3.0 V, and
   82 to 90 uA left the store. The lockout cannot act without VCHIP. The same lag is behind the
   power-up figures of vddl_late (pu_swr_peak_ua up to 29 uA, pu_sw2_peak_ua and pu_sw3_peak_ua
   up to 104 uA at ff_hot, in the first 4 us and the decay of the inductor current they leave).
-  The fix belongs to vhi: a VSTORE path that VREC cannot turn off.
+  Fix: vhi's switch from VSTORE is gated by its comparator, which VREC does not reach. In
+  blk_vhi, with VCHIP at 0 and VREC charged to the store, VHI is within 2 uV of the store 18 us
+  after the store is up, at every corner and crossing. vddl_late has not been run since.
 
 ### sequencer and its loop with the NVC
 - **Only one extraction, then the harvest stopped (whole circuit).** NRST went low at EXT2's
