@@ -93,9 +93,12 @@ table with the run that made them.
    * - R12
      - VHI sits up to 0.6 V under the top rail when the rails are close
      - minor
-     - a hold capacitor of at least 10 x the gate charge it serves
-     - protect at ss_cold (VSTORE 3.0 V over VCHIP 2.7 V); the power-stage bench found SWR
-       leaking 9-43 uA from the store in IDLE in that dead zone (open, see signoff/pending)
+     - vhi switches VCHIP or VSTORE onto VHI through a nA comparator with about 20 mV of
+       hysteresis, so VHI sits at the top rail in the dead zone and SWR no longer leaks from
+       the store. The hold capacitor returns to VSS, since on VCHIP it lifted VHI to 3.56 V
+       with VCHIP's ramp.
+     - vhi_gap, vhi_powerup and vhi_static (blk_vhi) and pwr_idle_store (blk_pwr), every corner
+       and VSTORE 1.8 and 3.0 V
    * - S1
      - A beam growing from rest sets both NVC latches in IDLE and harvesting stays dead
      - high

@@ -54,9 +54,11 @@ signoff/pending with their reason.
 | flow_route, flow_antenna, slacks (OpenROAD, slow/fast, 5 % derate) | 0, 0, >= 0 ns | 0, 0; setup/hold +298.08/+0.342 ns slow, +299.10/+0.115 ns fast | | routed netlist (the flow bench, 4 cores) | met |
 | vmsece_extractions, sece_extractions (project): extractions in period 2 | 2 | 2 (all corners) | | schematic | met |
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
-| protect_lxb, sece_lxb, vmsece_lxb (project): max V(LXB) once the supplies are up | <= 3.6 V | 3.161 V (protect, ss_cold) | protect 3.115 (tt), 3.161 (ss_cold); sece 2.757 (tt); the other corners and vmsece not run since the change | schematic | met where run |
-| pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.216 V (ff_hot, 3.0 V) | 2.102-3.216 V | schematic | met |
-| pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 15.3 pJ (ff_hot, 3.0 V) | 3.0-15.3 pJ | schematic | met |
+| protect_lxb, sece_lxb, vmsece_lxb (project): max V(LXB) once the supplies are up | <= 3.6 V | 3.229 V (protect, ss_cold, with the switched vhi) | protect 3.115 (tt), 3.161 (ss_cold) before the switched vhi; sece 2.757 (tt); the other corners and vmsece not run since the change | schematic | met where run |
+| pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.481 V (ff_hot, 3.0 V) | 2.118-3.481 V | schematic | met |
+| pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 16.0 pJ (tt, 3.0 V) | 3.0-16.0 pJ | schematic | met |
+| pwr_idle_store (project): the store's settled IDLE current into the power stage | <= 10 nA | 3.90 nA (ff_hot, 3.0 V) | 0.00-3.90 nA | schematic | met |
+| vhi_gap, vhi_powerup, vhi_static (project): the highest-rail selector alone | <= 30 mV, 3.6 V, 10 nA | 0.0015 mV, 3.3 V, 4.39 nA (ff_hot) | see below | schematic | met |
 
 All figures: `signoff run signoff/vmsece.toml` on a clean clone with an empty HOME (`bash
 .ci/run`, 2026-12-22, 81 min on 8 cores), from the schematic (kind models, no layout extracted).
@@ -86,7 +88,7 @@ and the protect runs vp_peak_v 3.075 (tt) and 3.080 (ss_cold). drvr turns SWR of
 sooner than the drvp it replaces (blk_pwr), and a nominal zcd run at tt, VSTORE 1.8 V (`signoff
 sim signoff/vmsece.toml zcd --corner tt --samples 0`) gave -43.4 ns against -42.9 ns with the
 drvp in the same deck. The zcd row's mismatch runs were not repeated. The bench blk_pwr takes
-11-20 s a run (six runs).
+15-20 s a run (six runs).
 
 
 The bench vmsece at typical shows both modes in each half cycle: voltage-mode conduction into
@@ -160,9 +162,51 @@ With the lockout, pd at ff_hot gives ipd 24.4 nA (18.9 nA before) and wakeup at 
 devices 72 to the whole circuit: the wakeup run at tt took 222 s against 191 s before (ngspice's
 own times, both runs side by side on the same machine). blk_vddl costs about 17 CPU-s a corner
 and vddl_late 106 CPU-s at tt alone. The power-up of vddl_late (store and VCHIP ramping together)
-still shows up to 104 uA in SW2 and SW3 and 29 uA in SWR at ff_hot (pu_* figures, no row): VHI
-lags the store while VCHIP is low, an open item of vhi (docs/failures.md). The lock devices slow
+showed up to 104 uA in SW2 and SW3 and 29 uA in SWR at ff_hot (pu_* figures, no row), because
+VHI lagged the store while VCHIP was low. The switched vhi below keeps VHI at the store then
+(blk_vhi), and vddl_late has not been run since. The lock devices slow
 a shifter's falling edge by 2.5 % (50 ps at tt, blk_drv) and its rising edge by 0.7 to 0.9 %.
+
+### Highest-rail selector (review R12)
+
+vhi used to reach VHI only through PMOS that conduct once a rail is a threshold above the
+others, so VHI sat 0.3-0.6 V under the top rail when VCHIP and VSTORE were close, and SWR, held
+off at VHI, leaked 9-43 uA from the store in IDLE. vhi now closes a 40 um PMOS switch from VCHIP
+or from VSTORE onto VHI. A common-gate comparator picks the rail, switching to VSTORE about
+20 mV above VCHIP and back about 10 mV below it, and its own self-cascode bias draws about
+0.3 nA a branch from VHI and starts with VHI. VREC still reaches VHI through its series PMOS.
+When it is the top rail, during VM conduction, it is at most the VM diode's drop above
+VSTORE. The hold capacitor returns to VSS. The rows below come from `signoff sim
+signoff/vmsece.toml blk_vhi` and `... blk_pwr` (schematic), and each also holds at the four
+crossings (`signoff sim crossings/crossings.toml blk_vhi` and `... blk_pwr`).
+
+| row (bench) | limit | tt | ss_cold | ff_hot | crossings, worst |
+|---|---|---|---|---|---|
+| vhi_gap: top rail minus VHI, four settled points (blk_vhi) | <= 30 mV | 0.0014 / 0.0006 mV | 0.0015 / 0.0006 mV | 0.0015 / 0.0009 mV | 0.0021 mV (ss_bcs) |
+| vhi_powerup: max V(VHI), store up before VCHIP | <= 3.6 V | 3.0 V | 3.0 V | 3.3 V | 3.3 V |
+| vhi_static: vhi's current from VCHIP and VSTORE | <= 10 nA | 1.87 / 2.60 nA | 1.46 / 2.09 nA | 4.39 / 4.39 nA | 4.92 nA (ff_hot_2v7) |
+| pwr_idle_store: the store into the power stage in IDLE (blk_pwr) | <= 10 nA | 0.03 / 0.10 nA | 0.00 / 0.00 nA | 2.22 / 3.90 nA | 6.00 nA (ff_hot_2v7) |
+| pwr_lxb: max V(LXB) (blk_pwr) | <= 3.6 V | 2.278 / 3.342 V | 2.118 / 3.237 V | 2.378 / 3.481 V | 3.445 V (ss_cold_3v3) |
+
+Where a cell holds two figures, they are at VSTORE 1.8 / 3.0 V. VHI's dip as a driver charges 1.9 pF of gate from it is
+165-223 mV and gone within 1 us. Because SWR's gate now starts from the top rail, LXB overshoots
+more at EXT2's start (3.48 V against 3.22 V at ff_hot, 3.0 V). blk_vhi costs 3-6 CPU-s a run.
+
+The whole circuit was run with `signoff sim signoff/vmsece.toml halfcycle --corner tt` and
+`... protect --corner ss_cold`. The halfcycle runs of main's commit ab5f364 were made the same
+way in a copy of it, and main's protect figures are the earlier ones of the table above.
+
+| figure | this vhi | main |
+|---|---|---|
+| halfcycle tt, VSTORE 1.8 V: energy_pct, pstore_uw | 73.31 %, 4.753 uW | 73.32 %, 4.753 uW |
+| halfcycle tt, VSTORE 3.0 V: energy_pct, pstore_uw | 73.94 %, 4.794 uW | 70.89 %, 4.598 uW |
+| halfcycle tt, VSTORE 3.0 V: lxb_max_v | 3.222 V | 3.151 V |
+| halfcycle tt, Voc 0.4 V, VSTORE 1.8 V: energy_pct | 72.65 % | not run |
+| protect ss_cold: vp_peak_v, lxb_max_v | 3.080 V, 3.229 V | 3.080 V, 3.161 V |
+| protect ss_cold: lxa_over_vhi_v | 0.074 V | about 0.5 V (failure note) |
+
+At tt with VSTORE at 3.0 V the two rails are equal, in the old dead zone, and the half cycle
+stores 3 points more. The runs took 423-442 CPU-s each for halfcycle and 842 CPU-s for protect.
 
 ## Set-up and use
 

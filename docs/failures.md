@@ -268,6 +268,12 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   corner keeps its fast factoring). It sits in that bench and not in the fixture because only
   the pd bench was re-run with it (its three corners); the fixture-wide setting needs a whole
   CI run to check every bench.
+- **blk_pwr's IDLE store current read vhi's start-up instead of a leak.** The bench extracts 5 us
+  after its supplies rise, and with VSTORE selected the store fed vhi's bias while it relaxed
+  from its start-up kick (100 nA at 21 us, 17 nA at 60 us, tt). Starting the extraction at
+  150 us instead doubled the run's time. Fix: the figure istore_idle_na is the current into the
+  power stage alone, averaged 5-10 us after the return to IDLE, and vhi's own current is the row
+  vhi_static of blk_vhi.
 - **The LX stress figures of the whole-circuit benches came from the bench's start-up.** max
   V(LXA) - V(VHI) was 0.85 V from the store's precharge at 3 us, while VCHIP still ramped. Fix:
   measure/post takes max V(LXB), min V(LXA) and max V(LXA) - V(VHI) from the instant VCHIP and
