@@ -55,8 +55,8 @@ signoff/pending with their reason.
 | vmsece_extractions, sece_extractions (project): extractions in period 2 | 2 | 2 (all corners) | | schematic | met |
 | vmsece_faults, sece_faults (project): FAULTs in period 2 | 0 | 0 (all corners) | | schematic | met |
 | protect_lxb, sece_lxb, vmsece_lxb (project): max V(LXB) once the supplies are up | <= 3.6 V | 3.229 V (protect, ss_cold, with the switched vhi) | protect 3.115 (tt), 3.161 (ss_cold) before the switched vhi; sece 2.757 (tt); the other corners and vmsece not run since the change | schematic | met where run |
-| pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.481 V (ff_hot, 3.0 V) | 2.118-3.481 V | schematic | met |
-| pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 16.0 pJ (tt, 3.0 V) | 3.0-16.0 pJ | schematic | met |
+| pwr_lxb (project): max V(LXB) through one extraction, power stage alone, VSTORE 1.8 and 3.0 V | <= 3.6 V | 3.480 V (ff_hot, 3.0 V) | 2.118-3.480 V | schematic | met |
+| pwr_handover (project): energy drawn from the store at EXT2's start | <= 36 pJ | 16.1 pJ (tt, 3.0 V) | 3.0-16.1 pJ | schematic | met |
 | pwr_idle_store (project): the store's settled IDLE current into the power stage | <= 10 nA | 3.90 nA (ff_hot, 3.0 V) | 0.00-3.90 nA | schematic | met |
 | vhi_gap, vhi_powerup, vhi_static (project): the highest-rail selector alone | <= 30 mV, 3.6 V, 10 nA | 0.0015 mV, 3.3 V, 4.39 nA (ff_hot) | see below | schematic | met |
 
@@ -88,7 +88,7 @@ and the protect runs vp_peak_v 3.075 (tt) and 3.080 (ss_cold). drvr turns SWR of
 sooner than the drvp it replaces (blk_pwr), and a nominal zcd run at tt, VSTORE 1.8 V (`signoff
 sim signoff/vmsece.toml zcd --corner tt --samples 0`) gave -43.4 ns against -42.9 ns with the
 drvp in the same deck. The zcd row's mismatch runs were not repeated. The bench blk_pwr takes
-15-20 s a run (six runs).
+19-26 s a run (six runs).
 
 
 The bench vmsece at typical shows both modes in each half cycle: voltage-mode conduction into
@@ -186,11 +186,12 @@ crossings (`signoff sim crossings/crossings.toml blk_vhi` and `... blk_pwr`).
 | vhi_powerup: max V(VHI), store up before VCHIP | <= 3.6 V | 3.0 V | 3.0 V | 3.3 V | 3.3 V |
 | vhi_static: vhi's current from VCHIP and VSTORE | <= 10 nA | 1.87 / 2.60 nA | 1.46 / 2.09 nA | 4.39 / 4.39 nA | 4.92 nA (ff_hot_2v7) |
 | pwr_idle_store: the store into the power stage in IDLE (blk_pwr) | <= 10 nA | 0.03 / 0.10 nA | 0.00 / 0.00 nA | 2.22 / 3.90 nA | 6.00 nA (ff_hot_2v7) |
-| pwr_lxb: max V(LXB) (blk_pwr) | <= 3.6 V | 2.278 / 3.342 V | 2.118 / 3.237 V | 2.378 / 3.481 V | 3.445 V (ss_cold_3v3) |
+| pwr_lxb: max V(LXB) (blk_pwr) | <= 3.6 V | 2.278 / 3.341 V | 2.118 / 3.237 V | 2.377 / 3.480 V | 3.444 V (ss_cold_3v3) |
 
 Where a cell holds two figures, they are at VSTORE 1.8 / 3.0 V. VHI's dip as a driver charges 1.9 pF of gate from it is
 165-223 mV and gone within 1 us. Because SWR's gate now starts from the top rail, LXB overshoots
-more at EXT2's start (3.48 V against 3.22 V at ff_hot, 3.0 V). blk_vhi costs 3-6 CPU-s a run.
+more at EXT2's start (3.48 V against 3.22 V at ff_hot, 3.0 V). blk_vhi costs 3-6 CPU-s a run
+and blk_pwr 19-26 CPU-s.
 
 The whole circuit was run with `signoff sim signoff/vmsece.toml halfcycle --corner tt` and
 `... protect --corner ss_cold`. The halfcycle runs of main's commit ab5f364 were made the same
