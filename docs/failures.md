@@ -97,7 +97,7 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   6.0 nA fast and hot at 2.7 V (row pwr_idle_store, at most 10 nA).
 - **LXB now overshoots more at EXT2's start (not a failure of a row).** SWR's gate starts from
   the top rail instead of up to 0.6 V below it, so drvr takes longer to pull it under VSTORE
-  less |Vtp|. max V(LXB) in blk_pwr rose from 3.22 to 3.48 V (ff_hot, 3.0 V) and reaches 3.45 V
+  less |Vtp|. max V(LXB) in blk_pwr rose from 3.22 to 3.48 V (ff_hot, 3.0 V) and reaches 3.44 V
   at ss_cold with VCHIP 3.3 V, against the 3.6 V row.
 
 ### vhi
