@@ -25,11 +25,11 @@ vddl_late: VDDL up 1 ms after VCHIP, then lost while armed; store at 3.0 V, beam
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
 .tran 1u 1.6m 0 5u
 .control
-save time v(armed) v(vstore) v(vddl) i(vstp) v(xdut.xana.lock) v(m_vddl) v(m_vdd) v(m_tvddl) v(m_tvddloff) @n.xdut.xana.xpwr.xs1pp.nsg13_hv_pmos[ids] @n.xdut.xana.xpwr.xs1pn.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs1np.nsg13_hv_pmos[ids] @n.xdut.xana.xpwr.xs1nn.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs3.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]
+save time v(armed) v(vstore) v(vddl) i(vstp) v(xdut.xana.lock) v(m_vddl) v(m_vdd) v(m_tvddl) v(m_tvddloff) @n.xdut.xana.xpst.xpwr.xs1pp.nsg13_hv_pmos[ids] @n.xdut.xana.xpst.xpwr.xs1pn.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs1np.nsg13_hv_pmos[ids] @n.xdut.xana.xpst.xpwr.xs1nn.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs2.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs3.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xsr.nsg13_hv_pmos[ids]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata harvest.txt v(armed) v(vstore) v(vddl) i(vstp) v(xdut.xana.lock) v(m_vddl) v(m_vdd) v(m_tvddl) v(m_tvddloff) @n.xdut.xana.xpwr.xs1pp.nsg13_hv_pmos[ids] @n.xdut.xana.xpwr.xs1pn.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs1np.nsg13_hv_pmos[ids] @n.xdut.xana.xpwr.xs1nn.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xs3.nsg13_hv_nmos[ids] @n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]
+wrdata harvest.txt v(armed) v(vstore) v(vddl) i(vstp) v(xdut.xana.lock) v(m_vddl) v(m_vdd) v(m_tvddl) v(m_tvddloff) @n.xdut.xana.xpst.xpwr.xs1pp.nsg13_hv_pmos[ids] @n.xdut.xana.xpst.xpwr.xs1pn.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs1np.nsg13_hv_pmos[ids] @n.xdut.xana.xpst.xpwr.xs1nn.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs2.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xs3.nsg13_hv_nmos[ids] @n.xdut.xana.xpst.xpwr.xsr.nsg13_hv_pmos[ids]
 rusage all
 .endc
 .end

@@ -179,13 +179,13 @@ def pd_figures(tab):
 
 # power switches: (figure, device current vectors); each device's drain current
 SWITCHES = (
-    ("sw1", ("@n.xdut.xana.xpwr.xs1pp.nsg13_hv_pmos[ids]",
-             "@n.xdut.xana.xpwr.xs1pn.nsg13_hv_nmos[ids]",
-             "@n.xdut.xana.xpwr.xs1np.nsg13_hv_pmos[ids]",
-             "@n.xdut.xana.xpwr.xs1nn.nsg13_hv_nmos[ids]")),
-    ("sw2", ("@n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids]",)),
-    ("sw3", ("@n.xdut.xana.xpwr.xs3.nsg13_hv_nmos[ids]",)),
-    ("swr", ("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]",)),
+    ("sw1", ("@n.xdut.xana.xpst.xpwr.xs1pp.nsg13_hv_pmos[ids]",
+             "@n.xdut.xana.xpst.xpwr.xs1pn.nsg13_hv_nmos[ids]",
+             "@n.xdut.xana.xpst.xpwr.xs1np.nsg13_hv_pmos[ids]",
+             "@n.xdut.xana.xpst.xpwr.xs1nn.nsg13_hv_nmos[ids]")),
+    ("sw2", ("@n.xdut.xana.xpst.xpwr.xs2.nsg13_hv_nmos[ids]",)),
+    ("sw3", ("@n.xdut.xana.xpst.xpwr.xs3.nsg13_hv_nmos[ids]",)),
+    ("swr", ("@n.xdut.xana.xpst.xpwr.xsr.nsg13_hv_pmos[ids]",)),
 )
 
 

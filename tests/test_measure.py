@@ -413,7 +413,7 @@ def vddl_table(tmp_path, armed_at=1.2e-3, store_ua=0.5, swr_peak=2e-6, lock_end=
             row[2] = -30e-6
         row += [0.0] * len(SWITCH_VECTORS)
         if 0.8e-3 <= a < 0.805e-3:
-            row[names.index("@n.xdut.xana.xpwr.xsr.nsg13_hv_pmos[ids]")] = -swr_peak
+            row[names.index("@n.xdut.xana.xpst.xpwr.xsr.nsg13_hv_pmos[ids]")] = -swr_peak
         rows.append(row)
     text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in r) for r in rows)
     return waves.read_table(write(tmp_path, text + "\n"))
@@ -438,6 +438,6 @@ def test_vddl_figures_fail_without_arming_or_a_vector(tmp_path):
     with pytest.raises(MeasureError):
         post.vddl_figures(vddl_table(tmp_path, armed_at=None))
     tab = vddl_table(tmp_path)
-    del tab.cols["@n.xdut.xana.xpwr.xs2.nsg13_hv_nmos[ids]"]
+    del tab.cols["@n.xdut.xana.xpst.xpwr.xs2.nsg13_hv_nmos[ids]"]
     with pytest.raises(MeasureError):
         post.vddl_figures(tab)
