@@ -54,7 +54,7 @@ VIB IBS IBV 0
 CWIV IBV 0 30f
 
 * HIGHEST RAIL
-XVHI VCHIP VSTORE VREC VHI vhi
+XVHI VCHIP VSTORE VREC VHI 0 vhi
 CVHI VHI 0 3p
 
 * ENABLE
