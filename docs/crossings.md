@@ -96,13 +96,12 @@ row vddl_lock_iq_on, met on the schematic: 4.53672 nA (at most 6) at ff_hot_2v7;
 ## vmd
 
 ```
-vmd ss_cold_3v3: ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ss_cold_3v3/run.log
-vmd ff_hot_2v7: ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ff_hot_2v7/run.log
-vmd ff_wcs: ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ff_wcs/run.log
-vmd ss_bcs: ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ss_bcs/run.log
-row vmd_turnoff, not measured: 4 of 4 runs gave no value: at ss_cold_3v3, ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ss_cold_3v3/run.log
-row vmd_reverse, not measured: 4 of 4 runs gave no value: at ss_cold_3v3, ngspice: Too few parameters for subcircuit type "vhi" (instance: xxvhi), Simulation interrupted due to error! and 1 more; see build/signoff/crossings.sim.vmd/spec/vmd/ss_cold_3v3/run.log
-signoff sim exited with 1: 
+vmd ss_cold_3v3: tr=0.0011817, tf=0.0019819, turnoff_us=-18.102, ontime_us=800.22, von=0.060694, voff=0.0018265, on_drop_mv=60.694, off_drop_mv=1.8265, qrev=2.2022e-12, reverse_nc=0.0022022, ivss=3.6237e-08, current_na=36.237, ioff=1.4144e-08, ibias=1.4141e-08, en_low_comparator_na=0.00354, gmax=2.3156e-08, en_low_gate_below_vhi_mv=2.3156e-05
+vmd ff_hot_2v7: tr=0.0011774, tf=0.0019552, turnoff_us=-44.846, ontime_us=777.77, von=0.041561, voff=0.0024727, on_drop_mv=41.56, off_drop_mv=2.4727, qrev=5.5038e-12, reverse_nc=0.0055038, ivss=8.4551e-08, current_na=84.551, ioff=3.4544e-08, ibias=3.445e-08, en_low_comparator_na=0.0945, gmax=9.1644e-09, en_low_gate_below_vhi_mv=9.1644e-06
+vmd ff_wcs: tr=0.0011804, tf=0.0019594, turnoff_us=-40.583, ontime_us=778.97, von=0.049242, voff=0.00235, on_drop_mv=49.242, off_drop_mv=2.35, qrev=2.5458e-12, reverse_nc=0.0025458, ivss=4.3273e-08, current_na=43.273, ioff=1.6335e-08, ibias=1.6283e-08, en_low_comparator_na=0.05273, gmax=1.0533e-08, en_low_gate_below_vhi_mv=1.0533e-05
+vmd ss_bcs: tr=0.0011779, tf=0.0019759, turnoff_us=-24.079, ontime_us=798.04, von=0.049624, voff=0.0022909, on_drop_mv=49.624, off_drop_mv=2.2909, qrev=4.3693e-12, reverse_nc=0.0043693, ivss=6.9054e-08, current_na=69.054, ioff=2.7566e-08, ibias=2.756e-08, en_low_comparator_na=0.00548, gmax=2.3544e-08, en_low_gate_below_vhi_mv=2.3544e-05
+row vmd_turnoff, met on the schematic: -44.846 us (at least -70, at most 10) at ff_hot_2v7; 4 values from -44.846 to -18.102
+row vmd_reverse, met on the schematic: 0.00550376 nC (at most 0.02) at ff_hot_2v7; 4 values from 0.0022022 to 0.0055038
 ```
 
 ## nvc
