@@ -25,16 +25,22 @@ C_STORE = 47e-6
 PERIOD = 1 / FP
 
 
+def second_period(tab):
+    """The window of the beam's second period, from one current peak to the next but one."""
+    t = tab.t
+    t1 = tab["v(m_tbeam)"][0] + 3 * PERIOD / 4
+    t2 = t1 + PERIOD
+    if t2 > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"the run ends at {t[-1]:g} s, before the period's end {t2:g} s")
+    return t1, min(t2, t[-1])
+
+
 def harvest_figures(tab):
     t = tab.t
     voc = tab["v(m_voc)"][0]
     tbeam = tab["v(m_tbeam)"][0]
     vddl = tab["v(m_vddl)"][0]
-    t1 = tbeam + 3 * PERIOD / 4
-    t2 = t1 + PERIOD
-    if t2 > t[-1] * (1 + 1e-9):
-        raise MeasureError(f"the run ends at {t[-1]:g} s, before the period's end {t2:g} s")
-    t2 = min(t2, t[-1])
+    t1, t2 = second_period(tab)
     vst = tab["v(vstore)"]
     out = {}
     p = harvest.pstore(t, vst, C_STORE, t1, t2)
@@ -80,12 +86,8 @@ def event_figures(tab):
     """Extractions and FAULTs in the second beam period and ARMED at the run's end, for the
     runs that judge the sequence rather than the energy (a growing beam, a PD release)."""
     t = tab.t
-    tbeam = tab["v(m_tbeam)"][0]
     vddl = tab["v(m_vddl)"][0]
-    t1 = tbeam + 3 * PERIOD / 4
-    t2 = t1 + PERIOD
-    if t2 > t[-1] * (1 + 1e-9):
-        raise MeasureError(f"the run ends at {t[-1]:g} s, before the period's end {t2:g} s")
+    t1, t2 = second_period(tab)
     zen = tab["v(xdut.zen)"]
     out = {
         "extractions_p2": len(crossings(t, zen, vddl / 2, "rise", t1, t2)),
