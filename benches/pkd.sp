@@ -57,7 +57,7 @@ CWB biasok 0 20f
 
 .control
 tran 1u 32.8m 0 5u
-rusage totcputime
+rusage time
 let vh = mean(v(vddl))/2
 
 * PEAK BELOW EACH PEAK

@@ -20,12 +20,18 @@ create_clock -name VMON -period $evt_period [get_ports VMON]
 create_clock -name ZC   -period $evt_period [get_ports ZC]
 # PD rising: pdf (the forced extraction before parking).
 create_clock -name PD   -period $evt_period [get_ports PD]
-# EXT1: an internal clock on the output of the OR gate that makes ext1 (the start of an
-# extraction); it clocks fa alone. A clock does not pass through a flop, so without this one
-# fa would be untimed. The SDC stops if the net is not found, rather than time less.
-set ext1_src [get_pins -of_objects [get_nets ext1] -filter "direction == output"]
+# EXT1: the start of an extraction (ext1 = pkf | vmf | pdf) clocks fa alone. A clock does not
+# pass through a flop, so without this one fa would be untimed. It is defined on fa's clock
+# pin, found from fa's output net: the flow buffers and clones the driver of ext1 itself (a
+# wide net), so a clock on that driver's pin does not survive into the routed netlist. The
+# SDC stops if the pin is not found, rather than time less.
+set fa_q [get_pins -of_objects [get_nets fa] -filter "direction == output"]
+if { [llength $fa_q] != 1 } {
+  error "seq.sdc: no single driver pin found on net fa"
+}
+set ext1_src [get_pins -of_objects [get_cells -of_objects $fa_q] -filter "name == CLK"]
 if { [llength $ext1_src] != 1 } {
-  error "seq.sdc: no single driver pin found on net ext1"
+  error "seq.sdc: no single clock pin CLK on the flop that drives fa"
 }
 create_clock -name EXT1 -period $evt_period $ext1_src
 

@@ -72,7 +72,7 @@ module seq (
   assign zcs_n  = RSTN & ext1;
   assign tc_n   = RSTN & ext;
   assign vm_n   = RSTN & armed & ~tmo & ~zc_end;      // VM = 0 back in IDLE
-  assign post_n = RSTN & ~clr & ~(~ext & ~POLP & ~POLN); // stale latches cleared
+  assign post_n = RSTN & ~clr & (POLP | POLN);         // stale latches cleared
 
   // ---- wake-up: CMPEN after 4 CLK, ARMED after 12 CLK with BIASOK ----
   // The NVC latches leave reset one CLK after ARMED: PARK's release kicks both beam terminals
@@ -134,9 +134,11 @@ module seq (
   // post is set as EXT2 starts, so the old low terminal's latch, kept through EXT2, never
   // counts as a charged Cp (no PEAK trigger, PKRST held, and a PD-forced extraction parks at
   // once). The analog clears both latches with a pulse as ZEN falls (cell nclr), and post
-  // clears once both POL are seen low outside an extraction, so harvesting needs no CLK edge.
-  // post's reset must not depend on post itself: with down_n or tmo in it, its output reached
-  // its own reset through ready and down_n, a loop on which OpenROAD's clock-tree step crashed.
+  // clears once both POL are seen low, so harvesting needs no CLK edge. Both POL are low only
+  // after that pulse, outside an extraction (the old low terminal's latch is kept through EXT1
+  // and EXT2). post's reset must not depend on post itself: with down_n, tmo or ext in it, its
+  // output reached its own reset through ready and down_n (for ext: through tmo and ext2's
+  // clears), a loop on which OpenROAD's clock-tree step crashed.
   // With both latches set in IDLE (a missed half cycle), or if a clear pulse was lost, clr
   // takes NRST low for one CLK period from the next CLK edge.
   always_ff @(negedge ZC or negedge post_n)

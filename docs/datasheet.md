@@ -2,19 +2,22 @@
 
 VM-SECE piezoelectric harvester macro on IHP SG13G2: one beam (Cp = 18 nF, fP = 250 Hz) into a
 47 uF store through an off-chip 2.2 mH inductor. Every figure below names its run and its view.
-Every figure is from the **schematic** (estimated wire loads, junction areas on every device)
-except the area, which is the drawn core's (**extracted layout**); there is no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V,
-0 C, resistors and capacitors wcs), ff_hot (ff, 3.3 V, 70 C, bcs); VDDL 1.2 V +-10 % with them.
+The view "schematic" below is the cells' schematics (estimated wire loads, junction areas on
+every device) with the drawn core's extracted netlist (C only) in place of the core's schematic
+wherever a bench holds the core; the area is the drawn core's (**extracted layout**); there is
+no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, 0 C, resistors and capacitors
+wcs), ff_hot (ff, 3.3 V, 70 C, bcs); VDDL 1.2 V +-10 % with them.
 
-Run for every figure unless said: `signoff run signoff/vmsece.toml` (CI's run, `bash .ci/run` on
-a clean clone, 2026-12-22), read from its run folders build/signoff/vmsece/spec/BENCH/CORNER.
+Run for every figure unless said: `signoff sim signoff/vmsece.toml BENCH` at all three corners
+(2026-12-23, a clean clone of commit b4a25ee, whose circuits and benches are those of this
+one), read from its run folders spec/BENCH/CORNER.
 
 ## Pins
 
 | pin | dir | level | function |
 |---|---|---|---|
-| VP, VN | analog | peak \|VP - VN\| 3.08 V at Voc 3.0 V (bench protect) | beam terminals |
-| LXA, LXB | analog | LXA down to -0.13 V (vmsece, tt); LXB up to 4.07 V (protect, ss_cold) at SWR's late turn-on, above the devices' 3.3 V (open: docs/review.md R4) | off-chip inductor, 2.2 mH |
+| VP, VN | analog | peak \|VP - VN\| 3.09 V at Voc 3.0 V (bench protect, ss_cold) | beam terminals |
+| LXA, LXB | analog | LXA down to -0.16 V (protect, ss_cold); LXB up to 3.28 V (protect, ff_hot) once the supplies are up, under the 3.3 V devices' 3.6 V | off-chip inductor, 2.2 mH |
 | VSTORE | analog | 1.8 .. 3.0 V | store, 47 uF off chip |
 | VCHIP | supply | 2.7 .. 3.3 V | analog supply |
 | VDDL | supply | 1.08 .. 1.32 V | logic supply |
@@ -27,15 +30,16 @@ a clean clone, 2026-12-22), read from its run folders build/signoff/vmsece/spec/
 ## Wake-up sequence
 
 RSTN high and PD low: REFEN rises at once and the reference starts; CMPEN (comparator biases)
-follows 4 CLK periods later; ARMED rises at the first CLK edge once 12 CLK periods have passed
-and BIASOK (the mirrored reference current flows) is high. At ARMED the NVC switches leave
-PARK (both on), NRST releases the NVC latches and the VM diode is enabled: IDLE. The first
-extraction follows at the beam's next peak. Without CLK the macro stays parked and unarmed.
+follows 4 CLK periods later; once 12 CLK periods have passed and BIASOK (the mirrored reference
+current flows) is high, a CLK edge releases PARK (the NVC switches, both on until then, open)
+and enables the VM diode, and the next CLK edge releases the NVC latches (NRST) and raises
+ARMED: IDLE. The first extraction follows at the beam's next peak. Without CLK the macro stays
+parked and unarmed; once armed it needs no CLK edge to harvest (CLK serves the time-outs).
 
 | figure (bench wakeup: PD released at 100 us, Voc 1.0 V, VSTORE 2.5 V) | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| reference within 5 % of its final value after PD release (limit 500 us) | 121.6 us | 121.7 us | 121.4 us | schematic |
-| ARMED after PD release (limit 500 us): 12 CLK periods | 365.4 us | 365.4 us | 365.4 us | schematic |
+| reference within 5 % of its final value after PD release (limit 500 us) | 121.5 us | 121.6 us | 121.4 us | schematic |
+| ARMED after PD release (limit 500 us): 13 CLK periods | 395.9 us | 395.9 us | 395.9 us | schematic |
 | reference current, settled | 20.3 nA | 13.6 nA | 35.3 nA | schematic |
 | extractions after ARMED in the run / FAULTs | 1 / 0 | 1 / 0 | 1 / 0 | schematic |
 | reference from a dead VCHIP (bench deadstart: VCHIP at 90 % to within 5 %) | 10.0 us | 10.3 us | 0 us | schematic |
@@ -47,16 +51,15 @@ the extraction finishes; then the parked outputs (NVC switches on, inductor park
 SW3), and only then the reference and the comparator biases go off. In IDLE with Cp not
 charged, parked at once. PD falling: the wake-up sequence above.
 
-| figure (bench pd: PD raised at 2.6 ms on the VM plateau, Voc 2.0 V, VSTORE 2.5 V; currents averaged over [3.2, 3.6] ms) | tt | ss_cold | ff_hot | view |
+| figure (bench pd: PD raised at 2.05 ms on the VM plateau, Voc 2.0 V, VSTORE 2.5 V; currents averaged over [2.65, 3.05] ms) | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| VCHIP current in power-down (limit 100 nA) | 0.24 nA | 0.0055 nA | 18.9 nA | schematic |
-| VDDL current in power-down, the synthesised logic as the kit's stdcell transistors (reported) | 14.2 nA | 0.97 nA | 474 nA | schematic |
-| current from the store into the macro in power-down | 0.095 nA | 0.042 nA | 3.3 nA | schematic |
+| VCHIP current in power-down (limit 100 nA) | 5.3 nA | 4.3 nA | 26.8 nA | schematic |
+| VDDL current in power-down, the synthesised logic as the kit's stdcell transistors (reported) | 14.7 nA | 1.0 nA | 478 nA | schematic |
+| current from the store into the macro in power-down | 0.048 nA | 0.0035 nA | 3.1 nA | schematic |
 | extractions after PD rose (one forced) / ARMED at the end | 1 / 0 | 1 / 0 | 1 / 0 | schematic |
 
-Run: `signoff sim signoff/vmsece.toml pd` (all three corners, 2026-12-22), after the bench got
-`pivrel=1e-5`: CI's run of that day stopped at tt (docs/failures.md); its ss_cold and ff_hot
-figures were the same to the digits shown.
+The VCHIP current in power-down carries uvlo (3-5 nA, it stays on to hold the shifters
+parked) and vhi's selector (1.5-5 nA) besides the parked cells' leakage.
 
 ## Net power after quiescent draw
 
@@ -66,14 +69,14 @@ VDDL current times VDDL over the same period. Net = P_STORE - VCHIP I_CHIP - VDD
 
 | figure (bench sece: Voc 1.0 V, VSTORE 2.5 V, second beam period) | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
-| P_STORE | 13.27 uW | 12.47 uW | 13.36 uW | schematic |
-| VCHIP x mean VCHIP current | 0.98 uW (0.328 uA) | 0.59 uW (0.219 uA) | 1.88 uW (0.570 uA) | schematic |
+| P_STORE | 13.19 uW | 12.83 uW | 13.19 uW | schematic |
+| VCHIP x mean VCHIP current | 1.01 uW (0.336 uA) | 0.62 uW (0.228 uA) | 1.91 uW (0.579 uA) | schematic |
 | VDDL x mean VDDL current | 0.004 uW | 0.0004 uW | 0.134 uW | schematic |
-| net power | 12.29 uW | 11.87 uW | 11.34 uW | schematic |
-| net power / P_FAR (4.5 uW) | 2.73 | 2.64 | 2.52 | schematic |
+| net power | 12.18 uW | 12.22 uW | 11.15 uW | schematic |
+| net power / P_FAR (4.5 uW) | 2.71 | 2.71 | 2.48 | schematic |
 
-The VDDL current carries the d_cosim sequencer's output buffers and the analog cells' VDDL
-parts only (the sequencer's own flops are an event-driven model in this bench), so the logic's
+The sece bench stops CLK just after ARMED (harvesting needs no CLK edge). The VDDL current
+carries the d_cosim sequencer's output buffers and the analog cells' VDDL parts only (the sequencer's own flops are an event-driven model in this bench), so the logic's
 clocked current is not in it; bench pd gives its static part.
 
 ## Area
