@@ -236,6 +236,21 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   own output reached its asynchronous reset through ready and down_n (a loop that Yosys
   reported). Fix: post is reset by RSTN and clr only; after a park or a time-out the first clr
   period in IDLE clears it. `make flow` then routes with 0 violations and positive slacks.
+- **The same crash came back** at the last commit of 2026-12-22, whose CI run ended with its
+  spec check failed (the part of CI's output kept names no item); `signoff sim
+  signoff/vmsece.toml flow` and `make flow` crashed every time there, so the six flow rows had
+  no figure, and every other bench met its rows in the runs of 2026-12-23. The
+  stale-latch clear made post's reset wait for ext as well as for both POL low; ext comes from
+  ext2 and the trigger flops, whose clears hold tmo, which down_n clears, and down_n reads post
+  through ready: the loop again, two flops deeper. Fix: post clears on both POL low alone.
+  Both POL are low only after nclr's pulse at ZEN's fall, so the term changed nothing in any
+  run: in the 96 whole-circuit runs of 2026-12-23 that save POLP, POLN and ZEN (every harvest,
+  pd, wakeup, growup, pdrel, lopen, secehi and zcd run then finished), no time point has both
+  POL low with ZEN high, where alone the two resets differ. The flow then stopped in its final
+  timing: repair had cloned the driver of the wide net ext1, on whose pin seq.sdc defined the
+  EXT1 clock. Fix: the clock sits on the clock pin of fa, the one flop it clocks, found from
+  fa's output net. `make flow`: 0 and 0 violations, setup/hold slack +297.98/+0.353 ns slow and
+  +299.07/+0.109 ns fast; `make logic-test`: 0 failures, 0 unknown outputs.
 
 ## Benches and measurements
 - **The sign-off run costs ~3x its CPU budget** (review R18: 150 CPU-minutes for this issue's
