@@ -107,13 +107,14 @@ unit:
 
 test: logic layout unit
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 plots:
 	python3 scripts/plots.py $(SIM_RUN) docs/img/vmsece_tt.png \
-	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml vmsece --corner tt)"
+	  "vmsece, Voc 2.0 V, VSTORE 2.5 V, tt, schematic with the extracted core (signoff sim signoff/vmsece.toml vmsece --corner tt)"
 	python3 scripts/plots.py build/signoff/vmsece.sim.sece/spec/sece/tt docs/img/sece_tt.png \
-	  "sece, Voc 1.0 V, VSTORE 2.5 V, tt, schematic (signoff sim signoff/vmsece.toml sece --corner tt)"
+	  "sece, Voc 1.0 V, VSTORE 2.5 V, tt, schematic with the extracted core (signoff sim signoff/vmsece.toml sece --corner tt)"
 
 # ---------------- crossings (outside CI) ----------------
 # Each block's shortest bench at the crossings of the specification's ranges; writes

@@ -3,7 +3,8 @@ pd: PD asserted on the VM plateau (Voc = 2.0 V, VSTORE = 2.5 V), then settled po
 * transistors (below). PD rises at 2.05 ms, in the VM conduction of the first half cycle; the
 * macro must extract once, then park. Figures (post): ichip_na and ilogic_na averaged over
 * [2.65, 3.05] ms, the store's current into the macro, the peak current of the NVC switches.
-.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=2.05m pdinit=0 tpdr=2 nclk=1e6
+* CLK stops just after ARMED: PD's entry, its forced extraction and the park need no CLK edge.
+.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=2.05m pdinit=0 tpdr=2 nclk=14
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice

@@ -2,7 +2,8 @@ pdrel: whole circuit, PD asserted on the VM plateau and released, Voc = 2.0 V, V
 * PD rises at 2.05 ms in the first half cycle's VM conduction (a forced extraction, then
 * parked) and falls at 2.3 ms; the wake-up must arm the macro again and the next beam period
 * must hold two extractions and no FAULT. Figures (post harvest, window [3.45, 7.45] ms).
-.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=2.05m pdinit=0 tpdr=2.3m nclk=1e6
+* CLK runs through the wake-up after the release (ARMED again at ~2.70 ms) and stops at 2.82 ms.
+.param voc=2.0 vstore=2.5 tbeam=0.45m tpd=2.05m pdinit=0 tpdr=2.3m nclk=92
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice

@@ -4,7 +4,8 @@ wakeup: PD release into the first extraction, Voc = 1.0 V, VSTORE = 2.5 V
 * Figures: armed_us (ARMED rising after PD release), ref_settle_us (the reference current
 * within 5% of its final value: the drain current of the reference's output device, read from
 * the device model), and the first extraction normal (one extraction, no FAULT).
-.param voc=1.0 vstore=2.5 tbeam=0.6m tpd=100u pdinit=1 tpdr=2 nclk=1e6
+* CLK stops at 0.59 ms, after ARMED (~0.50 ms).
+.param voc=1.0 vstore=2.5 tbeam=0.6m tpd=100u pdinit=1 tpdr=2 nclk=19
 .include cells/nvc.spice
 .include cells/vmdiode.spice
 .include cells/vhi.spice
