@@ -149,8 +149,9 @@ table with the run that made them.
    * - R18
      - The sign-off run does not fit CI (~600 CPU-minutes)
      - high
-     - CLK stopped after ARMED where the run allows it, earlier beams; the budget itself is
-       not met (docs/failures.md has the attempts)
+     - CLK stopped after ARMED where the run allows it (sece, halfcycle, secehi, pd, wakeup;
+       pdrel after its re-arm), earlier beams, pd's 60-minute allowance; the budget itself is
+       not met (docs/failures.md has the four attempts)
      - the README's table of CPU time per bench from CI's run; open in signoff/pending
    * - R19
      - The peak tracker's stability is not shown

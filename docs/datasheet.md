@@ -9,8 +9,8 @@ no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, 0 C, resistors and 
 wcs), ff_hot (ff, 3.3 V, 70 C, bcs); VDDL 1.2 V +-10 % with them.
 
 Run for every figure unless said: `signoff sim signoff/vmsece.toml BENCH` at all three corners
-(2026-12-23, a clean clone of commit b4a25ee, whose circuits and benches are those of this
-one), read from its run folders spec/BENCH/CORNER.
+(2026-12-23, a clean clone of commit b4a25ee; the sequencer's change since acts in no run of
+these benches, docs/failures.md "Logic flow"), read from its run folders spec/BENCH/CORNER.
 
 ## Pins
 
@@ -54,11 +54,13 @@ charged, parked at once. PD falling: the wake-up sequence above.
 | figure (bench pd: PD raised at 2.05 ms on the VM plateau, Voc 2.0 V, VSTORE 2.5 V; currents averaged over [2.65, 3.05] ms) | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|
 | VCHIP current in power-down (limit 100 nA) | 5.3 nA | 4.3 nA | 26.8 nA | schematic |
-| VDDL current in power-down, the synthesised logic as the kit's stdcell transistors (reported) | 14.7 nA | 1.0 nA | 478 nA | schematic |
+| VDDL current in power-down, the synthesised logic as the kit's stdcell transistors (reported) | 14.8 nA | 1.0 nA | 484 nA | schematic |
 | current from the store into the macro in power-down | 0.048 nA | 0.0035 nA | 3.1 nA | schematic |
 | extractions after PD rose (one forced) / ARMED at the end | 1 / 0 | 1 / 0 | 1 / 0 | schematic |
 
-The VCHIP current in power-down carries uvlo (3-5 nA, it stays on to hold the shifters
+The bench stops CLK once armed: PD's entry, the forced extraction and the park need no CLK
+edge. Runs of pd, wakeup and pdrel: at commit 50909c6 (the sequencer and these benches as
+now). The VCHIP current in power-down carries uvlo (3-5 nA, it stays on to hold the shifters
 parked) and vhi's selector (1.5-5 nA) besides the parked cells' leakage.
 
 ## Net power after quiescent draw

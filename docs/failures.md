@@ -273,7 +273,21 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   3. Fewer events: CLK stops just after ARMED in sece and halfcycle (10 of the 16 harvest runs;
      harvesting needs no CLK edge since nclr), and the harvest beams start at 0.45 ms instead of
      1 ms: an 8 ms sece run fell from 45 k to 28 k points with P_STORE unchanged to 4 digits.
-  The zcd row (120 samples, ~155 CPU-s each on the drawn core's netlist) is still two thirds of
+  4. (2026-12-23) CLK stopped once armed in pd, wakeup and, after its re-arm, pdrel: time points
+     at tt 19.6 k to 15.2 k (pd, whose stdcell logic makes a point ~3.5 times as costly),
+     18.0 k to 14.4 k (wakeup), 47.5 k to 39.7 k (pdrel), every figure of the three benches
+     unchanged at every corner except pd's reported VDDL current (14.66 to 14.80 nA at tt,
+     478 to 484 nA at ff_hot, with the sequencer's netlist change of the same day). The same
+     stop in vmsece and protect was dropped: protect at ss_cold stopped with "timestep too
+     small" at 3.48 ms, and protect at tt and ff_hot and vmsece at ss_cold passed their 30-min
+     allowance with 21 runs sharing the machine; both keep CLK on. The zcd sample's 10 us
+     supply ramp against 2 us and 40 us (first 30 us, resp. 60 us, of the run at tt): 3,090
+     points against 3,466 and 4,283, so the ramp stays. In a zcd sample at tt (13.1 k points)
+     the cost sits in events, not in simulated time: ~2,050 points in the ramp, ~600 at RSTN's
+     release, ~2,000 in the wake-up's steps (CMPEN, PARK's release, NRST), ~800 where the NVC
+     latch sets as the bench charges Cp, ~5,100 in the extraction's three bursts and ~1,200 in
+     the 20 ns after EXT2's end; stopping CLK after ARMED saved 3 % there (not taken).
+  The zcd row (120 samples, 265 CPU-s each at tt with the machine full) is still over half of
   the run; the budget stays open in signoff/pending.
 - **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
   comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
