@@ -40,7 +40,8 @@ fell (the first corner on a tie), its margin to the limit and the view. Runs, al
   sequencer behave as this one's (the sequencer's one change since, post's clear, acts only
   when both NVC latches are clear during an extraction, which no run of these benches shows:
   docs/failures.md, "Logic flow"); vmd and nvc with their mismatch rows at ss_cold and ff_hot
-  too (`--corner ss_cold,ff_hot`);
+  too (`--corner ss_cold,ff_hot`), which CI's run leaves at tt (signoff/pending, to hold CI's
+  2 hours);
 - logic and flow: at commit ab70f0d, with the sequencer as it is now;
 - zcd: at commit b4a25ee, one run a sample; 117 of the 120 samples finished before the runs
   were stopped to free the machine (ff_hot and ss_cold at VSTORE 1.8 V hold 18 and 19); the
@@ -50,7 +51,7 @@ fell (the first corner on a tie), its margin to the limit and the view. Runs, al
 View "schematic, core extracted": the cells' schematics (estimated wire loads, junction areas
 on every device) with the drawn core's extracted netlist (C only) in place of its schematic;
 "schematic": a block bench without the core. There is no model yet. CI's own run
-(`bash .ci/run`) judges the same rows at every corner.
+(`bash .ci/run`) judges the same rows, the three mismatch rows above at tt only.
 
 | row | bench | what | limit | worst | where | margin | view |
 |---|---|---|---|---|---|---|---|
