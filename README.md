@@ -43,8 +43,8 @@ fell (the first corner on a tie), its margin to the limit and the view. Runs, al
   too (`--corner ss_cold,ff_hot`), which CI's run leaves at tt (signoff/pending, to hold CI's
   2 hours);
 - logic and flow: at commit ab70f0d, with the sequencer as it is now;
-- zcd: at commit b4a25ee, one run a sample; 117 of the 120 samples finished before the runs
-  were stopped to free the machine (ff_hot and ss_cold at VSTORE 1.8 V hold 18 and 19); the
+- zcd: at commit b4a25ee, one run a sample; 117 of the 120 samples finish (ff_hot and ss_cold
+  at VSTORE 1.8 V hold 18 and 19, below); the
   statistic is mean +- 3 sample standard deviations of the printed error_ns values, worked
   out here from the runs' post.log files, not by signoff.
 
@@ -150,6 +150,10 @@ standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 | ss_cold | 3.0 V | 20 | 45.4 | 17.3 | -6.5 | 97.3 |
 | tt | 1.8 V | 20 | -35.7 | 29.4 | -123.7 | 52.4 |
 | tt | 3.0 V | 20 | 22.9 | 17.9 | -30.7 | 76.4 |
+
+Three samples do not finish (ff_hot, 1.8 V: samples 13 and 19, "timestep too small" in EXT2;
+ss_cold, 1.8 V: sample 8, a d_cosim stall in the wake-up), so the row is not met as a whole and
+stands in signoff/pending; the figures above are the finished samples'.
 
 Stretch rows are met; logic_leakage is reported only. The one open row, model_agreement, and
 everything else not built or not met stand in signoff/pending, which `make test` prints.

@@ -289,6 +289,12 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      the 20 ns after EXT2's end; stopping CLK after ARMED saved 3 % there (not taken).
   The zcd row (120 samples, 265 CPU-s each at tt with the machine full) is still over half of
   the run; the budget stays open in signoff/pending.
+- **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
+  `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
+  with "timestep too small" in EXT2 at 0.65 ms and 0.60 ms, at SWR's internal source node and at
+  the power stage's dynamic bulk BR; at ss_cold, VSTORE 1.8 V, sample 8 stalls at 0.40 ms in the
+  wake-up (its log ends on d_cosim's and XSPICE's times disagreeing). Cause not found yet; the
+  row stands in signoff/pending with the 117 samples' figures. Open.
 - **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
   comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
   every setting tried (reltol 1e-4 to 1e-3, chgtol 1e-16 to 1e-14, rshunt 1e13, gmin 1e-15);
