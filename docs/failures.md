@@ -292,8 +292,9 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
   with "timestep too small" in EXT2 at 0.65 ms and 0.60 ms, at SWR's internal source node and at
-  the power stage's dynamic bulk BR; at ss_cold, VSTORE 1.8 V, sample 8 stalls at 0.40 ms in the
-  wake-up (its log ends on d_cosim's and XSPICE's times disagreeing). Cause not found yet; the
+  the power stage's dynamic bulk BR; at ss_cold, VSTORE 1.8 V, sample 8 stalls in the
+  wake-up until its allowance runs out (its logs end at 0.13 ms and 0.40 ms in two runs, on
+  d_cosim's and XSPICE's times). Cause not found yet; the
   row stands in signoff/pending with the 117 samples' figures. Open.
 - **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
   comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
