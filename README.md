@@ -190,7 +190,12 @@ These runs (2026-12-23, commit b4a25ee; pkd with its CPU print added) shared the
 with 13 to 21 runs at once, so each is up to twice the time of a run in CI's own sign-off (eight
 at once); the zcd row's 120 samples took 420-570 CPU-s each in them and 265 CPU-s at tt with
 nine runs at once, about 530 CPU-minutes for the row. CI's run of 2026-12-22 took 118 minutes
-on 8 logical cores, about 900 CPU-minutes, against the plan's 150: open in signoff/pending
+on 8 logical cores, about 900 CPU-minutes, against the plan's 150. `bash .ci/run` on a clean
+clone of commit 50909c6 with an empty HOME (2026-12-23, alone on the machine) passed its build,
+unit tests and `signoff run signoff/core.toml` (`SIGNOFF PASS`), then in vmsece.toml had started
+only the locked rows' runs after 95 minutes (a zcd sample 271 CPU-s on average there); it was
+stopped at 101 minutes with no verdict, so no table here comes from a whole CI run. The budget is
+open in signoff/pending
 (cpu_budget), with the attempts in docs/failures.md. pd, wakeup and pdrel have since stopped
 CLK once armed (15-23 % fewer time points).
 
