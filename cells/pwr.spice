@@ -3,10 +3,11 @@
 *   SW2: LXB->VSS; SW3: LXA->VSS, ~20 ohm, the zero-crossing comparator's sense resistor
 *   SWR: LXB->VSTORE, PMOS with dynamic bulk max(LXB, VSTORE)
 * Gates: G1PN/G1NN = NMOS halves of SW1P/SW1N (high = on, 0/VHI); G1PP/G1NP = PMOS halves
-* (low = on, 0/VHI); G2, G3 (high = on, 0/VCHIP); GR (low = on, 0/VHI).
+* (low = on, 0/VHI); G2, G3 (high = on, 0/VCHIP); GR (low = on, 0/VHI). BR: SWR's n-well, a
+* port for its well-to-substrate load (the level above).
 * Budget (EXT1 loss = pi R / (2 w0 L), EXT2 loss = 2 R I / (3 VSTORE)): SW1 + SW2 <= ~10 ohm
 * added, SWR <= ~5-10 ohm. Fingers of 10 um; ad/as for shared diffusion of ng fingers.
-.subckt pwr VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR
+.subckt pwr VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR BR
 * SW1P: PMOS 400 um carries the high part of the swing (Vsg = V_P up to 3.3 V: ~15 ohm at
 * 2.5 V), NMOS 200 um the low part (Vgs = VHI - V: ~8 ohm near 0 V)
 XS1PP VP G1PP LXA VHI sg13_hv_pmos w=400u l=0.45u ng=40 ad=68p as=75p pd=414u ps=455u

@@ -2,8 +2,8 @@
 * ngspice through d_cosim. Build first: make logic (writes build/logic/seq.so).
 *
 * Ports: supplies, then the seq row of docs/interfaces.md in its order. All logic is VDDL-level.
-* Every input carries a stdcell input's load (a kit buffer in transistors; CLK, a capacitor)
-* and enters through an adc_bridge at VDDL/2; every output leaves the
+* Every input carries a stdcell input's load (a capacitor of a buf_1's input) and enters
+* through an adc_bridge at VDDL/2; every output leaves the
 * d_cosim through a dac_bridge that drives a kit stdcell buffer in transistors on VDDL, whose
 * output is the port. Bridges and d_cosim carry explicit delays (XSPICE defaults to 1 ns).
 *
@@ -17,24 +17,24 @@
 .subckt seq_cosim VDDL VSS RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK REFEN CMPEN VMEN ZEN PKRST
 + NRST PARK SW1P SW1N SW2 SW3 SWR ARMED VM FAULT
 
-* ---- inputs: the flags, PD and RSTN enter through a kit buf_1 in transistors (one stdcell
-*      input load, as the synthesised logic's first gate); the flags come from VDDL-powered
-*      down-shift inverters in the analog cells. CLK carries the same load as a 3 fF capacitor
-*      (1.4 um x 0.13 um of lv gate and its overlap) straight into its bridge: a transistor
-*      buffer loaded by nothing but a bridge makes ~10 ps edges that cost ~150 time points at
-*      each of CLK's 65 edges per ms, more than the rest of the macro together.
-xi_rstn   b_rstn   RSTN   VDDL VSS sg13g2_buf_1   $ RSTN fans out to 9 flops in the netlist: buf_1 stands for the first gate
-xi_pd     b_pd     PD     VDDL VSS sg13g2_buf_1   $ one stdcell input load
+* ---- inputs: each carries one stdcell input's load, 3 fF (a buf_1's input pair, 0.55 + 0.84 um
+*      of lv gate at 0.13 um, with its overlap), straight into its bridge. A buf_1 in transistors
+*      loaded by nothing but a bridge makes ~10 ps edges: at CLK they cost ~150 time points an
+*      edge, more than the rest of the macro together, and on the eight other inputs ~4 % of a
+*      zcd sample's points and 6 % of its CPU time (docs/failures.md). The flags come from
+*      VDDL-powered down-shift inverters in the analog cells; PD and RSTN from the pins.
+CI_RSTN   RSTN     VSS    3f   $ RSTN fans out to 9 flops in the netlist: one input stands for the first gate
+CI_PD     PD       VSS    3f
 CI_CLK    CLK      VSS    3f
-xi_peak   b_peak   PEAK   VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_vmon   b_vmon   VMON   VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_zc     b_zc     ZC     VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_polp   b_polp   POLP   VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_poln   b_poln   POLN   VDDL VSS sg13g2_buf_1   $ one stdcell input load
-xi_biasok b_biasok BIASOK VDDL VSS sg13g2_buf_1   $ one stdcell input load
+CI_PEAK   PEAK     VSS    3f
+CI_VMON   VMON     VSS    3f
+CI_ZC     ZC       VSS    3f
+CI_POLP   POLP     VSS    3f
+CI_POLN   POLN     VSS    3f
+CI_BIASOK BIASOK   VSS    3f
 
 * threshold band 0.45-0.55 VDDL: the stdcell switching point; 2 ns: a buf_1 plus a flop input
-abin [b_rstn b_pd CLK b_peak b_vmon b_zc b_polp b_poln b_biasok]
+abin [RSTN PD CLK PEAK VMON ZC POLP POLN BIASOK]
 + [d_rstn d_pd d_clk d_peak d_vmon d_zc d_polp d_poln d_biasok] seq_cosim_adc
 .model seq_cosim_adc adc_bridge in_low={0.45*vddl} in_high={0.55*vddl} rise_delay=2n fall_delay=2n
 

@@ -102,7 +102,7 @@ XD1NP S1NH VHI VSS G1NP drvp ln1=20u lp1=20u
 XD2 S2H VCHIP VSS G2 drvn ln1=20u
 XD3 S3H VCHIP VSS G3 drvn
 XDR SRH LXB VHI VSS GR drvr
-XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR pwr
+XPWR VP VN LXA LXB VSTORE VHI VSS G1PN G1PP G1NN G1NP G2 G3 GR BR pwr
 * ---- estimated wire loads: gate nets 50 fF, LX pins 1 pF (pad and ESD)
 CWLA LXA VSS 1p
 CWLB LXB VSS 1p
@@ -113,4 +113,11 @@ CWG4 G1NP VSS 50f
 CWG5 G2 VSS 50f
 CWG6 G3 VSS 50f
 CWG7 GR VSS 50f
+* SWR's n-well (BR) to the substrate, which the MOS model leaves out: 80 fingers of 10 um at
+* ~1.1 um pitch in a well of ~90 x 12 um (~1,100 um^2, ~200 um of edge); with the kit's well
+* junction data (its isolation well to substrate, 70 aF/um^2 and 471 aF/um at 0 V) 0.17 pF at
+* 0 V, ~0.08 pF at 2.5 V. Without it BR floated on junction charge alone between LXB and
+* VSTORE, and two or three of the 20 zcd samples at ff_hot, VSTORE 1.8 V, stopped with
+* "timestep too small" in EXT2.
+CWBR BR VSS 0.15p
 .ends vmsece_pwr

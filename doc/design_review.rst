@@ -149,9 +149,11 @@ table with the run that made them.
    * - R18
      - The sign-off run does not fit CI (~600 CPU-minutes)
      - high
-     - CLK stopped after ARMED where the run allows it (sece, halfcycle, secehi, pd, wakeup;
-       pdrel after its re-arm), earlier beams, pd's 60-minute allowance; the budget itself is
-       not met (docs/failures.md has the four attempts)
+     - CLK stopped after ARMED where the run allows it (sece, halfcycle, secehi, pd, wakeup,
+       zcd; pdrel after its re-arm), earlier beams, pd's 60-minute allowance; the logic's
+       inputs as their load capacitors; the zcd deck resumes only a paused analysis (three
+       samples had each held a core for 30 minutes) and SWR's well carries its junction load;
+       the budget itself is not met (docs/failures.md has the attempts)
      - the README's table of CPU time per bench from CI's run; open in signoff/pending
    * - R19
      - The peak tracker's stability is not shown

@@ -286,16 +286,44 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      the cost sits in events, not in simulated time: ~2,050 points in the ramp, ~600 at RSTN's
      release, ~2,000 in the wake-up's steps (CMPEN, PARK's release, NRST), ~800 where the NVC
      latch sets as the bench charges Cp, ~5,100 in the extraction's three bursts and ~1,200 in
-     the 20 ns after EXT2's end; stopping CLK after ARMED saved 3 % there (not taken).
+     the 20 ns after EXT2's end; stopping CLK after ARMED saved 3 % there (taken on 2026-12-23, below).
   The zcd row (120 samples, 265 CPU-s each at tt with the machine full) is still over half of
   the run; the budget stays open in signoff/pending.
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
-  with "timestep too small" in EXT2 at 0.65 ms and 0.60 ms, at SWR's internal source node and at
-  the power stage's dynamic bulk BR; at ss_cold, VSTORE 1.8 V, sample 8 stalls in the
-  wake-up until its allowance runs out (its logs end at 0.13 ms and 0.40 ms in two runs, on
-  d_cosim's and XSPICE's times). Cause not found yet; the
-  row stands in signoff/pending with the 117 samples' figures. Open.
+  with "timestep too small" in EXT2 at 0.652 ms and 0.604 ms, at SWR's internal source node and
+  at the power stage's dynamic bulk BR (both reproduced by hand on 2026-12-23); at ss_cold,
+  VSTORE 1.8 V, sample 8 stalled until its allowance ran out.
+  - The stall (found 2026-12-23): that sample extracts late (ZEN rises at 0.786 ms; its 19
+    siblings at 0.640-0.785 ms), so ZEN had not fallen by the deck's end, 0.8 ms. The deck's
+    next `resume` then found the analysis finished and started a new one from t = 0, with the
+    sequencer's co-simulation still at 0.8 ms: d_cosim printed "XSPICE time is behind vtime"
+    at 0.13 ms of the new run and the run made time points without end (its memory grew by
+    ~4 MB/s). The same deck without its `.control` block, writing its raw file, ran to 0.8 ms
+    in 3.2 CPU-min. Fix: the deck ends at 1.2 ms and each `resume` runs only while the
+    analysis has not reached its end; the run still stops 5 us after ZEN's fall.
+  - The cost of all three: after the ff_hot stops the deck's next `resume` started a new run
+    from t = 0 in the same way, so each of the three held a core for its whole allowance
+    (30 min), about 90 CPU-minutes of CI's run.
+  - The two ff_hot stops (found 2026-12-23): SWR's n-well BR, the dynamic bulk between LXB and
+    VSTORE, had no capacitance but its junctions, because the MOS model leaves out the well's
+    junction to the substrate; as LXB rose at EXT2's start BR moved with picosecond steps. With
+    the guarded deck and the logic's inputs as capacitors, the failing set moved (sample 11
+    stopped at LXA, 0.666 ms; 13 and 19 then ran), which marks a node on the edge of the
+    solver's reach rather than one bad sample. By hand, with BR loaded by 0.3 pF and by 0.15 pF,
+    samples 11, 13 and 19 at ff_hot, VSTORE 1.8 V, all finish (0.15 pF: error_ns -95.06,
+    -32.03, -33.46 ns). Fix: CWBR, 0.15 pF from BR to VSS in vmsece_pwr, the well's estimated
+    junction load (cells/vmsece.spice gives the estimate), with BR a port of pwr.
+  - With the three fixes, `signoff sim signoff/vmsece.toml zcd` (2026-12-23, all corners, 8
+    runs at once) finishes all 120 samples: mean +- 3 sigma within -127.6..+97.1 ns, 179-243
+    CPU-s a sample (201 on average; 402.5 CPU-minutes for the row).
+- **The logic's inputs were kit buffers in transistors loaded by nothing but a bridge.** Their
+  ~10 ps output edges cost time points at every flag edge, as CLK's had. Fix: each input
+  carries its load as a 3 fF capacitor into its bridge, as CLK does. One zcd sample at tt
+  (VSTORE 1.8 V, no mismatch, 2026-12-23, run by hand on the same loaded machine): 12,547
+  points and 186 CPU-s against 13,124 and 199, error_ns -35.608 against -35.556 ns. With CLK
+  stopped just after ARMED as well (nclk 14, as pd and wakeup): 12,147 points, error_ns
+  -35.616 ns.
 - **The pkd bench stopped with "timestep too small, trouble with node vchip"** as a PEAK
   comparator's output fell, in a block of a core and its reference (no d_cosim), with gear at
   every setting tried (reltol 1e-4 to 1e-3, chgtol 1e-16 to 1e-14, rshunt 1e13, gmin 1e-15);
