@@ -43,8 +43,8 @@ fell (the first corner on a tie), its margin to the limit and the view. Runs, al
   too (`--corner ss_cold,ff_hot`), which CI's run leaves at tt (signoff/pending, to hold CI's
   2 hours);
 - logic and flow: at commit ab70f0d, with the sequencer as it is now;
-- zcd: at commit b4a25ee, one run a sample; 117 of the 120 samples finish (ff_hot and ss_cold
-  at VSTORE 1.8 V hold 18 and 19, below); the
+- zcd: at commit 65dc883 (`signoff sim signoff/vmsece.toml zcd`, every corner, 8 runs at
+  once), one run a sample; all 120 samples finish; the
   statistic is mean +- 3 sample standard deviations of the printed error_ns values, worked
   out here from the runs' post.log files, not by signoff.
 
@@ -62,7 +62,7 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 | vp_peak_voc3 | protect | peak abs(V_P - V_N), Voc 3.0 V, VSTORE 3.0 V, two periods from a SECE start | <= 3.3 V | 3.087 V | ss_cold | 0.213 V | schematic, core extracted |
 | energy_voc0p6 | halfcycle | energy to the store a half cycle / 2 Cp Voc^2, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.28 % | ff_hot vstore=1.8 | 37.28 % | schematic, core extracted |
 | energy_voc0p4_stretch | halfcycle | the same at Voc 0.4 V, stretch, tt | >= 15 % | 71.98 % | tt voc=0.4 | 56.98 % | schematic, core extracted |
-| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -132.9 ns | ff_hot vstore=1.8, 18 samples | 67.05 ns | schematic, core extracted |
+| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.6 ns | ff_hot vstore=1.8, 20 samples | 72.4 ns | schematic, core extracted |
 | ichip_voc1 | sece | mean VCHIP current, Voc 1.0 V, tt | <= 1 uA | 0.336 uA | tt | 0.664 uA | schematic, core extracted |
 | ipd | pd | VCHIP current in power-down | <= 100 nA | 26.80 nA | ff_hot | 73.20 nA | schematic, core extracted |
 | logic_leakage | pd | VDDL current in power-down, reported (no limit) | none | 14.80 nA | tt | (reported) | schematic, core extracted |
@@ -144,16 +144,16 @@ standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 
 | corner | VSTORE | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| ff_hot | 1.8 V | 18 | -41.9 | 30.4 | -132.9 | 49.2 |
+| ff_hot | 1.8 V | 20 | -41.0 | 28.9 | -127.6 | 45.6 |
 | ff_hot | 3.0 V | 20 | 13.3 | 17.5 | -39.3 | 65.9 |
-| ss_cold | 1.8 V | 19 | -10.5 | 28.9 | -97.3 | 76.3 |
-| ss_cold | 3.0 V | 20 | 45.4 | 17.3 | -6.5 | 97.3 |
-| tt | 1.8 V | 20 | -35.7 | 29.4 | -123.7 | 52.4 |
-| tt | 3.0 V | 20 | 22.9 | 17.9 | -30.7 | 76.4 |
+| ss_cold | 1.8 V | 20 | -9.8 | 28.5 | -95.1 | 75.6 |
+| ss_cold | 3.0 V | 20 | 45.2 | 17.3 | -6.8 | 97.1 |
+| tt | 1.8 V | 20 | -35.7 | 29.4 | -123.8 | 52.4 |
+| tt | 3.0 V | 20 | 22.8 | 17.9 | -30.8 | 76.4 |
 
-Three samples do not finish (ff_hot, 1.8 V: samples 13 and 19, "timestep too small" in EXT2;
-ss_cold, 1.8 V: sample 8, a d_cosim stall in the wake-up), so the row is not met as a whole and
-stands in signoff/pending; the figures above are the finished samples'.
+The other rows' figures come from runs before commit 65dc883, which added SWR's well load
+(0.15 pF on BR) and made the logic's inputs their load capacitors; CI's run of that commit
+judges every row again. In the zcd samples both changes moved error_ns by 0.2 ns or less.
 
 Stretch rows are met; logic_leakage is reported only. The one open row, model_agreement, and
 everything else not built or not met stand in signoff/pending, which `make test` prints.
@@ -197,7 +197,9 @@ only the locked rows' runs after 95 minutes (a zcd sample 271 CPU-s on average t
 stopped at 101 minutes with no verdict, so no table here comes from a whole CI run. The budget is
 open in signoff/pending
 (cpu_budget), with the attempts in docs/failures.md. pd, wakeup and pdrel have since stopped
-CLK once armed (15-23 % fewer time points).
+CLK once armed (15-23 % fewer time points). At commit 65dc883 the zcd row took 179-243 CPU-s a
+sample (201 on average, 402.5 CPU-minutes for the row) with 8 runs at once, and no sample holds
+a core to its allowance any more (three had held 30 minutes each: docs/failures.md).
 
 ### The main curves
 
