@@ -17,7 +17,7 @@ XDF lso vch 0 g2 drvn
 XDS lso vch 0 g3s drvn ln1=20u lp1=20u
 XDP lso vch 0 gr drvp
 XPW vp vn lxa lxb vst vch 0 0 vch 0 vch 0 g3s gr br pwr
-CBR br 0 0.15p
+CBR br 0 0.15p   $ SWR's well load, as CWBR in vmsece_pwr
 CG2 g2 0 2p
 * switch resistance probes: small currents forced through each switch
 VST vst 0 2.5

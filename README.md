@@ -32,21 +32,14 @@ design failures met on the way: docs/failures.md.
 
 Every row of signoff/vmsece.toml (the specification's rows from its locked copy, then the
 project's own from the design review, doc/design_review.rst), with its worst figure, where it
-fell (the first corner on a tie), its margin to the limit and the view. Runs, all of
-2026-12-23, `signoff sim signoff/vmsece.toml BENCH` on clean clones:
-
-- pd, pdrel and wakeup (which now stop CLK once armed): at commit 50909c6;
-- the other whole-circuit and block benches: at commit b4a25ee, whose cells, benches and
-  sequencer behave as this one's (the sequencer's one change since, post's clear, acts only
-  when both NVC latches are clear during an extraction, which no run of these benches shows:
-  docs/failures.md, "Logic flow"); vmd and nvc with their mismatch rows at ss_cold and ff_hot
-  too (`--corner ss_cold,ff_hot`), which CI's run leaves at tt (signoff/pending, to hold CI's
-  2 hours);
-- logic and flow: at commit ab70f0d, with the sequencer as it is now;
-- zcd: at commit 65dc883 (`signoff sim signoff/vmsece.toml zcd`, every corner, 8 runs at
-  once), one run a sample; all 120 samples finish; the
-  statistic is mean +- 3 sample standard deviations of the printed error_ns values, worked
-  out here from the runs' post.log files, not by signoff.
+fell, its margin to the limit and the view. Every figure comes from CI's run of commit 65dc883
+(`bash .ci/run` on a clean clone, empty HOME, 2026-12-23, its build/signoff/vmsece/spec/values.csv),
+except three: vmdiode_mismatch, nvc_mismatch and nvc_trip_deep, which CI's run judges at tt
+alone (signoff/pending, mismatch_corners), give their worst over every corner from
+`signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot` at commit b4a25ee (their
+blocks are unchanged since). The zcd statistic is mean +- 3 sample standard deviations of
+error_ns, as signoff prints it; the per-corner table below comes from the same samples'
+post.log files.
 
 View "schematic, core extracted": the cells' schematics (estimated wire loads, junction areas
 on every device) with the drawn core's extracted netlist (C only) in place of its schematic;
@@ -55,60 +48,60 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 
 | row | bench | what | limit | worst | where | margin | view |
 |---|---|---|---|---|---|---|---|
-| function_typical | vmsece | gain P_STORE/(Cp fP Voc^2), VM-SECE, Voc 2.0 V, VSTORE 2.5 V, tt | >= 1.8 | 3.027 | tt | 1.227 | schematic, core extracted |
+| function_typical | vmsece | gain P_STORE/(Cp fP Voc^2), VM-SECE, Voc 2.0 V, VSTORE 2.5 V, tt | >= 1.8 | 3.026 | tt | 1.226 | schematic, core extracted |
 | function_corners | vmsece | the same at every corner | >= 1.8 | 2.997 | ss_cold | 1.197 | schematic, core extracted |
-| pstore_voc1 | sece | P_STORE, Voc 1.0 V, VSTORE 2.5 V | >= 8.1 uW | 12.83 uW | ss_cold | 4.731 uW | schematic, core extracted |
-| pstore_voc1_stretch | sece | the same, stretch (2.5 x P_FAR), tt | >= 11.25 uW | 13.19 uW | tt | 1.942 uW | schematic, core extracted |
-| vp_peak_voc3 | protect | peak abs(V_P - V_N), Voc 3.0 V, VSTORE 3.0 V, two periods from a SECE start | <= 3.3 V | 3.087 V | ss_cold | 0.213 V | schematic, core extracted |
+| pstore_voc1 | sece | P_STORE, Voc 1.0 V, VSTORE 2.5 V | >= 8.1 uW | 12.83 uW | ss_cold | 4.729 uW | schematic, core extracted |
+| pstore_voc1_stretch | sece | the same, stretch (2.5 x P_FAR), tt | >= 11.25 uW | 13.19 uW | tt | 1.939 uW | schematic, core extracted |
+| vp_peak_voc3 | protect | peak abs(V_P - V_N), Voc 3.0 V, VSTORE 3.0 V, two periods from a SECE start | <= 3.3 V | 3.087 V | ss_cold | 0.2134 V | schematic, core extracted |
 | energy_voc0p6 | halfcycle | energy to the store a half cycle / 2 Cp Voc^2, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.28 % | ff_hot vstore=1.8 | 37.28 % | schematic, core extracted |
 | energy_voc0p4_stretch | halfcycle | the same at Voc 0.4 V, stretch, tt | >= 15 % | 71.98 % | tt voc=0.4 | 56.98 % | schematic, core extracted |
-| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.6 ns | ff_hot vstore=1.8, 20 samples | 72.4 ns | schematic, core extracted |
+| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.6 ns | ff_hot vstore=1.8, 3sigma of 20 samples | 72.45 ns | schematic, core extracted |
 | ichip_voc1 | sece | mean VCHIP current, Voc 1.0 V, tt | <= 1 uA | 0.336 uA | tt | 0.664 uA | schematic, core extracted |
-| ipd | pd | VCHIP current in power-down | <= 100 nA | 26.80 nA | ff_hot | 73.20 nA | schematic, core extracted |
-| logic_leakage | pd | VDDL current in power-down, reported (no limit) | none | 14.80 nA | tt | (reported) | schematic, core extracted |
+| ipd | pd | VCHIP current in power-down | <= 100 nA | 26.8 nA | ff_hot | 73.2 nA | schematic, core extracted |
+| logic_leakage | pd | VDDL current in power-down, reported (no limit) | none | 457.1 nA | ff_hot | (reported) | schematic, core extracted |
 | ref_settle | wakeup | reference within 5 % after PD release | <= 500 us | 121.6 us | ss_cold | 378.4 us | schematic, core extracted |
-| armed | wakeup | first extraction armed after PD release | <= 500 us | 395.9 us | ff_hot | 104.1 us | schematic, core extracted |
+| armed | wakeup | first extraction armed after PD release | <= 500 us | 395.9 us | ss_cold | 104.1 us | schematic, core extracted |
 | ref_deadstart | deadstart | reference from a dead VCHIP | <= 500 us | 10.34 us | ss_cold | 489.7 us | schematic, core extracted |
-| ref_loop | refloop | DC gain of the reference's positive loop | <= 0.8 | 0.431 | ff_hot | 0.369 | schematic |
+| ref_loop | refloop | DC gain of the reference's positive loop | <= 0.8 | 0.4308 | ff_hot | 0.3693 | schematic |
 | model_agreement | (model) | model against transistors | <= 10 % | not built | | | pending |
 | logic_bench | logic | self-checking logic bench failures (RTL and netlist) | <= 0 | 0 | tt | 0 | RTL, netlist |
 | logic_reset | logic | unknown outputs after reset with CLK stopped | <= 0 | 0 | tt | 0 | RTL, netlist |
 | flow_route | flow | detailed-routing violations | <= 0 | 0 | tt | 0 | routed netlist |
 | flow_antenna | flow | antenna violations | <= 0 | 0 | tt | 0 | routed netlist |
-| flow_setup_slow | flow | setup slack, slow corner, 5 % derate | >= 0 ns | 298.0 ns | tt | 298.0 ns | routed netlist |
-| flow_hold_slow | flow | hold slack, slow corner | >= 0 ns | 0.353 ns | tt | 0.353 ns | routed netlist |
+| flow_setup_slow | flow | setup slack, slow corner, 5 % derate | >= 0 ns | 298 ns | tt | 298 ns | routed netlist |
+| flow_hold_slow | flow | hold slack, slow corner | >= 0 ns | 0.3526 ns | tt | 0.3526 ns | routed netlist |
 | flow_setup_fast | flow | setup slack, fast corner | >= 0 ns | 299.1 ns | tt | 299.1 ns | routed netlist |
-| flow_hold_fast | flow | hold slack, fast corner | >= 0 ns | 0.109 ns | tt | 0.109 ns | routed netlist |
+| flow_hold_fast | flow | hold slack, fast corner | >= 0 ns | 0.1094 ns | tt | 0.1094 ns | routed netlist |
 | vmsece_extractions | vmsece | extractions in period 2 (R1, R7) | >= 2, <= 2 | 2 | tt | 0 | schematic, core extracted |
 | vmsece_faults | vmsece | FAULTs in period 2 | <= 0 | 0 | tt | 0 | schematic, core extracted |
 | sece_extractions | sece | extractions in period 2, CLK stopped after ARMED (R14) | >= 2, <= 2 | 2 | tt | 0 | schematic, core extracted |
 | sece_faults | sece | FAULTs in period 2, CLK stopped | <= 0 | 0 | tt | 0 | schematic, core extracted |
-| vmsece_lxb | vmsece | max V(LXB) once the supplies are up (R16) | <= 3.6 V | 2.891 V | ff_hot | 0.709 V | schematic, core extracted |
-| sece_lxb | sece | max V(LXB) (R16) | <= 3.6 V | 2.888 V | ff_hot | 0.712 V | schematic, core extracted |
-| protect_lxb | protect | max V(LXB) (R16) | <= 3.6 V | 3.276 V | ff_hot | 0.324 V | schematic, core extracted |
-| pwr_lxb | blk_pwr | max V(LXB), the power stage alone, one extraction | <= 3.6 V | 3.480 V | ff_hot vstore=3.0 | 0.12 V | schematic |
-| pwr_handover | blk_pwr | energy from the store at EXT2's start | <= 36 pJ | 16.05 pJ | tt vstore=3.0 | 19.95 pJ | schematic |
+| vmsece_lxb | vmsece | max V(LXB) once the supplies are up (R16) | <= 3.6 V | 2.883 V | ff_hot | 0.717 V | schematic, core extracted |
+| sece_lxb | sece | max V(LXB) (R16) | <= 3.6 V | 2.88 V | ff_hot | 0.7197 V | schematic, core extracted |
+| protect_lxb | protect | max V(LXB) (R16) | <= 3.6 V | 3.275 V | ff_hot | 0.325 V | schematic, core extracted |
+| pwr_lxb | blk_pwr | max V(LXB), the power stage alone, one extraction | <= 3.6 V | 3.475 V | ff_hot vstore=3.0 | 0.1253 V | schematic |
+| pwr_handover | blk_pwr | energy from the store at EXT2's start | <= 36 pJ | 15.9 pJ | tt vstore=3.0 | 20.1 pJ | schematic |
 | pwr_idle_store | blk_pwr | the store's IDLE current into the power stage (R12) | <= 10 nA | 3.897 nA | ff_hot vstore=3.0 | 6.103 nA | schematic |
-| vddl_lock_rise | blk_vddl | VDDL at which the lockout releases (R15) | <= 0.98 V | 0.923 V | ss_cold | 0.0571 V | schematic |
-| vddl_lock_fall_margin | blk_vddl | falling threshold over a released shifter's follow level | >= 0.03 V | 0.0638 V | ss_cold | 0.0338 V | schematic |
+| vddl_lock_rise | blk_vddl | VDDL at which the lockout releases (R15) | <= 0.98 V | 0.9229 V | ss_cold | 0.05709 V | schematic |
+| vddl_lock_fall_margin | blk_vddl | falling threshold over a released shifter's follow level | >= 0.03 V | 0.06376 V | ss_cold | 0.03376 V | schematic |
 | vddl_lock_hysteresis | blk_vddl | lockout hysteresis | >= 40 mV | 77.92 mV | ff_hot | 37.92 mV | schematic |
 | vddl_lock_dropout | blk_vddl | VDDL lost to every shifter locked | <= 100 us | 50.41 us | ss_cold | 49.59 us | schematic |
-| vddl_lock_deadstart | blk_vddl | LOCK / VCHIP from a dead VCHIP | >= 0.9 | 1 | ff_hot | 0.0999 | schematic |
-| vddl_lock_parked | blk_vddl | VHI shifter parked low while locked (share of VHI) | >= -0.05, <= 0.05 | 2.2e-06 | ff_hot | 0.05 | schematic |
-| vddl_lock_parked_high | blk_vddl | VCHIP shifter parked high while locked (shortfall) | >= -0.05, <= 0.05 | 0.00026 | ff_hot | 0.0497 | schematic |
-| vddl_relock_parked | blk_vddl | VHI shifter parked again on a falling VDDL | >= -0.05, <= 0.05 | 1.1e-08 | ff_hot | 0.05 | schematic |
-| vddl_relock_parked_high | blk_vddl | VCHIP shifter parked again on a falling VDDL | >= -0.05, <= 0.05 | -1.6e-08 | ff_hot | 0.05 | schematic |
+| vddl_lock_deadstart | blk_vddl | LOCK / VCHIP from a dead VCHIP | >= 0.9 | 0.9999 | ff_hot | 0.09989 | schematic |
+| vddl_lock_parked | blk_vddl | VHI shifter parked low while locked (share of VHI) | >= -0.05, <= 0.05 | 2.207e-06 | ff_hot | 0.05 | schematic |
+| vddl_lock_parked_high | blk_vddl | VCHIP shifter parked high while locked (shortfall) | >= -0.05, <= 0.05 | 0.0002597 | ff_hot | 0.04974 | schematic |
+| vddl_relock_parked | blk_vddl | VHI shifter parked again on a falling VDDL | >= -0.05, <= 0.05 | 1.07e-08 | ff_hot | 0.05 | schematic |
+| vddl_relock_parked_high | blk_vddl | VCHIP shifter parked again on a falling VDDL | >= -0.05, <= 0.05 | -1.552e-08 | ff_hot | 0.05 | schematic |
 | vddl_free_follow | blk_vddl | VHI shifter follows once released | >= -0.05, <= 0.05 | 0 | tt | 0.05 | schematic |
-| vddl_free_follow_low | blk_vddl | VCHIP shifter follows once released | >= -0.05, <= 0.05 | 1.1e-08 | ff_hot | 0.05 | schematic |
-| vddl_lock_iq_on | blk_vddl | lockout current, VDDL up | <= 6 nA | 5.361 nA | ff_hot | 0.639 nA | schematic |
+| vddl_free_follow_low | blk_vddl | VCHIP shifter follows once released | >= -0.05, <= 0.05 | 1.07e-08 | ff_hot | 0.05 | schematic |
+| vddl_lock_iq_on | blk_vddl | lockout current, VDDL up | <= 6 nA | 5.361 nA | ff_hot | 0.6393 nA | schematic |
 | vddl_lock_iq_off | blk_vddl | lockout current, VDDL absent | <= 6 nA | 4.374 nA | ff_hot | 1.626 nA | schematic |
-| vddl_late_loss | vddl_late | store charge, VDDL 1 ms late then lost while armed (R15) | >= -1, <= 1 nC | 0.0102 nC | ff_hot | 0.99 nC | schematic, core extracted |
-| vddl_late_store_peak | vddl_late | store current, largest 1 us mean | <= 2 uA | 0.255 uA | tt | 1.745 uA | schematic, core extracted |
-| vddl_late_swr | vddl_late | SWR current, largest 1 us mean | <= 1 uA | 4.1e-05 uA | tt | 1 uA | schematic, core extracted |
-| vddl_late_sw1 | vddl_late | SW1P/SW1N current | <= 1 uA | 0.0018 uA | ff_hot | 0.998 uA | schematic, core extracted |
-| vddl_late_sw2 | vddl_late | SW2 current | <= 1 uA | 0.0079 uA | ff_hot | 0.992 uA | schematic, core extracted |
-| vddl_late_sw3 | vddl_late | SW3 current | <= 1 uA | 0.0094 uA | ff_hot | 0.991 uA | schematic, core extracted |
-| vddl_late_armed | vddl_late | ARMED after VDDL's late rise | <= 500 us | 380.9 us | ss_cold | 119.1 us | schematic, core extracted |
+| vddl_late_loss | vddl_late | store charge, VDDL 1 ms late then lost while armed (R15) | >= -1, <= 1 nC | 0.02186 nC | ff_hot | 0.9781 nC | schematic, core extracted |
+| vddl_late_store_peak | vddl_late | store current, largest 1 us mean | <= 2 uA | 1.329 uA | ss_cold | 0.6714 uA | schematic, core extracted |
+| vddl_late_swr | vddl_late | SWR current, largest 1 us mean | <= 1 uA | 4.125e-05 uA | tt | 1 uA | schematic, core extracted |
+| vddl_late_sw1 | vddl_late | SW1P/SW1N current | <= 1 uA | 0.001802 uA | ff_hot | 0.9982 uA | schematic, core extracted |
+| vddl_late_sw2 | vddl_late | SW2 current | <= 1 uA | 0.007953 uA | ff_hot | 0.992 uA | schematic, core extracted |
+| vddl_late_sw3 | vddl_late | SW3 current | <= 1 uA | 0.009425 uA | ff_hot | 0.9906 uA | schematic, core extracted |
+| vddl_late_armed | vddl_late | ARMED after VDDL's late rise | <= 500 us | 75.75 us | ss_cold | 424.3 us | schematic, core extracted |
 | vddl_late_locked | vddl_late | LOCK / VCHIP after VDDL is lost | >= 0.9 | 1 | tt | 0.1 | schematic, core extracted |
 | pkd_range | pkd | PEAK below each VREC peak, peaks 0.1-3.0 V at VCHIP's corner (R13) | <= 25 mV | 24.19 mV | ff_hot | 0.81 mV | schematic, core extracted |
 | pkd_early | pkd | PEAKs before a peak | <= 0 | 0 | tt | 0 | schematic, core extracted |
@@ -121,25 +114,26 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 | pdrel_extractions | pdrel | extractions in the period after the release | >= 2, <= 2 | 2 | tt | 0 | schematic, core extracted |
 | pdrel_faults | pdrel | FAULTs in that period | <= 0 | 0 | tt | 0 | schematic, core extracted |
 | lopen_fault | lopen | inductor open: the extraction ends in FAULT by the time-out (R4) | >= 1 | 1 | tt | 0 | schematic, core extracted |
-| lopen_node_max | lopen | highest node voltage with the inductor open | <= 3.6 V | 3.300 V | ff_hot | 0.3 V | schematic, core extracted |
-| lopen_store | lopen | the store's change with the inductor open | >= -1, <= 1 mV | 0.002 mV | ff_hot | 0.998 mV | schematic, core extracted |
-| secehi_gain | secehi | gain at Voc 1.3 V, VSTORE 3.0 V, VREC above VCHIP (R13) | >= 1.8 | 2.880 | ss_cold | 1.080 | schematic, core extracted |
+| lopen_node_max | lopen | highest node voltage with the inductor open | <= 3.6 V | 3.3 V | ff_hot | 0.2996 V | schematic, core extracted |
+| lopen_store | lopen | the store's change with the inductor open | >= -1, <= 1 mV | 0.001996 mV | ff_hot | 0.998 mV | schematic, core extracted |
+| secehi_gain | secehi | gain at Voc 1.3 V, VSTORE 3.0 V, VREC above VCHIP (R13) | >= 1.8 | 2.879 | ss_cold | 1.079 | schematic, core extracted |
 | secehi_extractions | secehi | extractions in period 2 | >= 2, <= 2 | 2 | tt | 0 | schematic, core extracted |
 | secehi_faults | secehi | FAULTs in period 2 | <= 0 | 0 | tt | 0 | schematic, core extracted |
 | vmd_turnoff | vmd | VMON's fall minus the beam current's zero (R17) | >= -70, <= 10 us | -45.21 us | ff_hot | 24.79 us | schematic |
 | vmdiode_mismatch | vmd | the same, mean +- 3 sigma of 20 samples (R2) | >= -70, <= 10 us | -69.86 us | ff_hot, 20 samples | 0.14 us | schematic |
-| vmd_reverse | vmd | charge back from the store after the zero | <= 0.02 nC | 0.0057 nC | ff_hot | 0.0143 nC | schematic |
+| vmd_reverse | vmd | charge back from the store after the zero | <= 0.02 nC | 0.005688 nC | ff_hot | 0.01431 nC | schematic |
 | vmd_current | vmd | the cell's mean current over a VM half cycle, tt | <= 60 nA | 51.34 nA | tt | 8.657 nA | schematic |
-| vmd_en_low_current | vmd | comparator current with EN low | >= -1, <= 1 nA | 0.149 nA | ff_hot | 0.851 nA | schematic |
-| vmd_en_low_gate | vmd | pass gate below VHI with EN low | >= -10, <= 10 mV | 1.7e-05 mV | tt | 10.000 mV | schematic |
+| vmd_en_low_current | vmd | comparator current with EN low | >= -1, <= 1 nA | 0.1487 nA | ff_hot | 0.8513 nA | schematic |
+| vmd_en_low_gate | vmd | pass gate below VHI with EN low | >= -10, <= 10 mV | 1.728e-05 mV | tt | 10 mV | schematic |
 | nvc_one_set | nvc | one latch set a half cycle, the low terminal's, Voc 0.4/1.0/3.0 V (R3) | >= 1, <= 1 | 1 | tt voc=0.4 | 0 | schematic |
 | nvc_mismatch | nvc | trip below VSS, shallower half cycle, mean - 3 sigma of 20 samples, Voc 1.0 V | >= 35 mV | 41.42 mV | ss_cold voc=1.0, 20 samples | 6.418 mV | schematic |
 | nvc_trip_deep | nvc | trip below VSS, deeper half cycle, mean + 3 sigma of 20 samples | <= 200 mV | 62.53 mV | ff_hot voc=1.0, 20 samples | 137.5 mV | schematic |
-| vhi_gap | blk_vhi | top rail minus VHI, settled (R12) | <= 30 mV | 0.0015 mV | ff_hot vstore=1.8 | 30.00 mV | schematic |
-| vhi_powerup | blk_vhi | max V(VHI), store up before VCHIP | <= 3.6 V | 3.300 V | ff_hot vstore=1.8 | 0.3 V | schematic |
+| vhi_gap | blk_vhi | top rail minus VHI, settled (R12) | <= 30 mV | 0.001541 mV | ff_hot vstore=1.8 | 30 mV | schematic |
+| vhi_powerup | blk_vhi | max V(VHI), store up before VCHIP | <= 3.6 V | 3.3 V | ff_hot vstore=1.8 | 0.3 V | schematic |
 | vhi_static | blk_vhi | vhi's own current | <= 10 nA | 4.392 nA | ff_hot vstore=3.0 | 5.608 nA | schematic |
 
-The zcd row per corner and VSTORE end (error_ns over the samples of the runs above: mean,
+The zcd row per corner and VSTORE end (error_ns over the 20 samples of each, CI's run of 65dc883 and
+`signoff sim` of the same commit, which agree to every digit: mean,
 standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 
 | corner | VSTORE | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
@@ -151,55 +145,47 @@ standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 | tt | 1.8 V | 20 | -35.7 | 29.4 | -123.8 | 52.4 |
 | tt | 3.0 V | 20 | 22.8 | 17.9 | -30.8 | 76.4 |
 
-The other rows' figures come from runs before commit 65dc883, which added SWR's well load
-(0.15 pF on BR) and made the logic's inputs their load capacitors; CI's run of that commit
-judges every row again. In the zcd samples both changes moved error_ns by 0.2 ns or less.
-
 Stretch rows are met; logic_leakage is reported only. The one open row, model_agreement, and
 everything else not built or not met stand in signoff/pending, which `make test` prints.
 
 ### Run cost
 
-CPU time of each bench, from the ngspice runs' own "Total analysis time" (`python3
-scripts/cputime.py FOLDER` over the run folders), a run's range and the bench's total:
+CPU time of each bench in CI's run of commit 65dc883 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores, 2026-12-23 10:32-11:53 UTC, 81 minutes in all), from the ngspice runs' own "Total
+analysis time" (`python3 scripts/cputime.py FOLDER` over copies of the run logs of that run's
+build/signoff/vmsece/spec and build/signoff/core/spec); a run's range and the bench's total:
 
 | bench | runs | CPU a run (s) | total (CPU-min) |
 |---|---|---|---|
-| vmsece/blk_pwr | 6 | 37-43 | 4.0 |
-| vmsece/blk_vddl | 3 | 18-22 | 1.0 |
-| vmsece/blk_vhi | 6 | 6-13 | 0.9 |
-| vmsece/deadstart | 3 | 19-28 | 1.2 |
-| vmsece/growup | 3 | 1116-1321 | 61.2 |
-| vmsece/halfcycle | 7 | 502-1101 | 72.9 |
-| vmsece/lopen | 3 | 484-531 | 25.2 |
-| vmsece/nvc | 29 | 14-18 | 7.3 |
-| vmsece/pd | 3 | 1264-1411 | 66.5 |
-| vmsece/pdrel | 3 | 1465-1561 | 74.9 |
-| vmsece/pkd | 3 | 78-81 | 4.0 |
-| vmsece/protect | 3 | 865-910 | 44.4 |
-| vmsece/refloop | 3 | 5-5 | 0.2 |
-| vmsece/sece | 3 | 446-512 | 24.1 |
-| vmsece/secehi | 3 | 871-1087 | 50.4 |
-| vmsece/vddl_late | 3 | 313-352 | 16.4 |
-| vmsece/vmd | 23 | 18-21 | 7.6 |
-| vmsece/vmsece | 3 | 696-779 | 36.6 |
-| vmsece/wakeup | 3 | 368-435 | 19.6 |
-| all | 113 | | 518.3 |
+| core/core_zcd | 6 | 15-17 | 1.6 |
+| vmsece/blk_pwr | 6 | 16-23 | 1.9 |
+| vmsece/blk_vddl | 3 | 9-11 | 0.5 |
+| vmsece/blk_vhi | 6 | 3-6 | 0.4 |
+| vmsece/deadstart | 3 | 12-13 | 0.6 |
+| vmsece/growup | 3 | 479-533 | 25.5 |
+| vmsece/halfcycle | 7 | 365-426 | 46.2 |
+| vmsece/lopen | 3 | 185-203 | 9.6 |
+| vmsece/nvc | 29 | 6-7 | 3.2 |
+| vmsece/pd | 3 | 462-533 | 25.0 |
+| vmsece/pdrel | 3 | 498-553 | 26.1 |
+| vmsece/pkd | 3 | 32-35 | 1.6 |
+| vmsece/protect | 3 | 670-776 | 36.8 |
+| vmsece/refloop | 3 | 3-3 | 0.1 |
+| vmsece/sece | 3 | 484-525 | 24.9 |
+| vmsece/secehi | 3 | 374-415 | 19.6 |
+| vmsece/vddl_late | 3 | 110-119 | 5.8 |
+| vmsece/vmd | 23 | 8-9 | 3.2 |
+| vmsece/vmsece | 3 | 641-690 | 33.4 |
+| vmsece/wakeup | 3 | 177-201 | 9.5 |
+| vmsece/zcd | 120 | 157-198 | 354.0 |
+| all | 239 | | 629.5 |
 
-These runs (2026-12-23, commit b4a25ee; pkd with its CPU print added) shared the machine's 8 logical cores
-with 13 to 21 runs at once, so each is up to twice the time of a run in CI's own sign-off (eight
-at once); the zcd row's 120 samples took 420-570 CPU-s each in them and 265 CPU-s at tt with
-nine runs at once, about 530 CPU-minutes for the row. CI's run of 2026-12-22 took 118 minutes
-on 8 logical cores, about 900 CPU-minutes, against the plan's 150. `bash .ci/run` on a clean
-clone of commit 50909c6 with an empty HOME (2026-12-23, alone on the machine) passed its build,
-unit tests and `signoff run signoff/core.toml` (`SIGNOFF PASS`), then in vmsece.toml had started
-only the locked rows' runs after 95 minutes (a zcd sample 271 CPU-s on average there); it was
-stopped at 101 minutes with no verdict, so no table here comes from a whole CI run. The budget is
-open in signoff/pending
-(cpu_budget), with the attempts in docs/failures.md. pd, wakeup and pdrel have since stopped
-CLK once armed (15-23 % fewer time points). At commit 65dc883 the zcd row took 179-243 CPU-s a
-sample (201 on average, 402.5 CPU-minutes for the row) with 8 runs at once, and no sample holds
-a core to its allowance any more (three had held 30 minutes each: docs/failures.md).
+That run ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/vmsece.toml,
+with model_agreement, which is in signoff/pending, as its only failing row. The table counts the ngspice runs
+alone; the logic and flow benches (Icarus, Yosys, OpenROAD) and the builds are not in it. The
+629.5 CPU-minutes are about four times the plan's 150, and on a 2-core machine they alone would
+take over 5 hours, past CI's 2. The budget is open in signoff/pending (cpu_budget), with the
+attempts in docs/failures.md. The zcd row is 354 of them (157-198 CPU-s a sample).
 
 ### The main curves
 
