@@ -159,6 +159,14 @@ echo "store_out_idle_pc = $&store_out_idle_pc"
 echo "transfer_pct = $&transfer_pct"
 echo "iend_ma = $&iend_ma"
 
+* RESIDUAL
+* Cp's voltage once SW1 is off, positive with the peak's polarity
+let t2r = t2 + 300n
+let vcpz = v(vp) - v(vn)
+meas tran vres find vcpz at=$&t2r
+let residual_mv = vres*1e3
+echo "residual_mv = $&residual_mv"
+
 * IDLE STORE CURRENT
 * into the power stage, settled 5-10 us after the return to IDLE; vhi's own draw is in blk_vhi
 let tia = t3 + 5u

@@ -48,7 +48,7 @@ CWZ zc 0 20f
 CWP peak 0 20f
 CWB biasok 0 20f
 
-.save v(vddl) v(zc) v(zen) v(lxa)
+.save v(vddl) v(zc) v(zen) v(lxa) i(vdd)
 .tran 2n {tzero+2u} 0 5n
 .csparam tz={tzero}
 
@@ -72,6 +72,19 @@ if zhi > vh
       echo "zc_lead_ns = $&zc_lead_ns"
     end
   end
+end
+
+* SUPPLY CURRENT
+* while ZEN is high, less the parked level before it
+let ion = 1
+let ioff = 1
+
+let ivdd = -i(vdd)
+meas tran ion avg ivdd from=12u to=$&tz
+meas tran ioff avg ivdd from=5u to=9.9u
+if ion ne 1 and ioff ne 1
+  let zen_ichip_ua = (ion - ioff)*1e6
+  echo "zen_ichip_ua = $&zen_ichip_ua"
 end
 rusage time
 .endc

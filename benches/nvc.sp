@@ -28,7 +28,10 @@ CDL VDDL 0 100n
 * BIAS
 * The reference sinks its current straight from the NVC's IB diode, as core's 1:1 IBN copy does.
 RPDH PDH 0 1k
-XREF VCHIP 0 PDH IBN ref
+XREF VCHR 0 PDH IBR ref
+* zero-volt probes: the reference's own supply current and the bias current
+VPRF VCHIP VCHR 0
+VPIB IBN IBR 0
 CWIB IBN 0 30f
 
 * BEAM
@@ -88,7 +91,7 @@ VMTB m_tbeam 0 {tbeam}
 VMTX m_text 0 {text}
 VMTE m_tend 0 {tclr+0.4u}
 
-.save v(VP) v(VN) v(POLP) v(POLN) v(VDDL) v(m_tbeam) v(m_text) v(m_tend)
+.save v(VP) v(VN) v(POLP) v(POLN) v(VDDL) i(vchs) i(vprf) i(vpib) v(m_tbeam) v(m_text) v(m_tend)
 
 .tran 1u {tstop} 0 2u
 
@@ -149,6 +152,17 @@ if t1 > 0 and t2 > 0
     echo "trip_mv = $&dmin"
     echo "trip_deep_mv = $&dmax"
   end
+end
+
+* SUPPLY CURRENT
+* the NVC's own, bias excluded, over the first half cycle once the reference has settled
+let ta = tb + 50u
+let inv = 1
+let inet = -i(vchs) - i(vprf) - i(vpib)
+meas tran inv avg inet from=$&ta to=$&tx
+if inv ne 1
+  let ichip_na = inv*1e9
+  echo "ichip_na = $&ichip_na"
 end
 rusage time
 .endc

@@ -53,7 +53,7 @@ CWP peak 0 20f
 CWZ zc 0 20f
 CWB biasok 0 20f
 
-.save v(vrec) v(peak) v(vddl) v(xc.xp.vt) v(xc.xp.va)
+.save v(vrec) v(peak) v(vddl) i(vdd) v(xc.xp.vt) v(xc.xp.va)
 
 .control
 tran 1u 32.8m 0 5u
@@ -93,6 +93,16 @@ if missed = 0
   echo "lag_max_mv = $&lagmax"
 end
 echo "early_fires = $&early"
+
+* SUPPLY CURRENT
+* core (pkd running, zcd parked), reference and the bias diodes, over window 6 (2.0 V peak)
+let ich = 1
+let ivdd = -i(vdd)
+meas tran ich avg ivdd from=18.2m to=20.8m
+if ich ne 1
+  let ichip_na = ich*1e9
+  echo "ichip_na = $&ichip_na"
+end
 echo "missed_peaks = $&missed"
 
 * TRACKER STEP: VT - VA held after the 40 mV step, and any PEAK on the flat top

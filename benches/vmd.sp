@@ -77,7 +77,7 @@ CVMON VMON 0 10f
 VMTZ m_tzero 0 {tzero}
 VMTE m_tenoff 0 {tenoff}
 
-.save v(VREC) v(VSTORE) v(VMON) v(VDDL) v(VHI) v(xvm.pg) i(vstp) i(vssp) i(vib) v(m_tzero) v(m_tenoff)
+.save v(VP) v(VREC) v(VSTORE) v(VMON) v(VDDL) v(VHI) v(xvm.pg) i(vstp) i(vssp) i(vib) v(m_tzero) v(m_tenoff)
 
 .tran 1u {tstop} 0 2u
 
@@ -111,6 +111,13 @@ if tr > 0 and tf > tr
     echo "on_drop_mv = $&von_mv"
     echo "off_drop_mv = $&voff_mv"
   end
+  let dps = v(vp) - v(vstore)
+  let vend = -1e9
+  meas tran vend find dps at=$&tf
+  if vend > -1e9
+    let end_drop_mv = vend*1e3
+    echo "end_drop_mv = $&end_drop_mv"
+  end
 end
 
 * REVERSE CHARGE
@@ -131,6 +138,12 @@ meas tran ivss avg i(vssp) from=$&ta to=$&te
 if ivss ne -1
   let ivss_na = ivss*1e9
   echo "current_na = $&ivss_na"
+  let ibon = -1
+  meas tran ibon avg i(vib) from=$&ta to=$&te
+  if ibon ne -1
+    let comparator_na = (ivss - ibon)*1e9
+    echo "comparator_na = $&comparator_na"
+  end
 end
 let tb = te + 100u
 let ioff = -1

@@ -289,6 +289,20 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      the 20 ns after EXT2's end; stopping CLK after ARMED saved 3 % there (taken on 2026-12-23, below).
   The zcd row (120 samples, 265 CPU-s each at tt with the machine full) is still over half of
   the run; the budget stays open in signoff/pending.
+  5. (2026-12-23, after the BR load and the logic's input capacitors) The tolerances again, on
+     the zcd sample at tt (no mismatch, 7 runs side by side): the fixture's settings 12,212
+     accepted points and 49,730 iterations (182 CPU-s, 81 % of it in the devices' load);
+     chgtol 1e-15 8,598 points; chgtol 1e-14 5,519 (103 s); reltol 1e-3 7,383 (120 s); abstol
+     1e-12 11,736; ngspice's defaults and trap stopped with "timestep too small, cause
+     unrecorded" (at 460.9 us, where the NVC latch sets, and at 7.0 us in the ramp), as did
+     reltol 1e-3 with chgtol 1e-14 (7.05 us). On 24 fixed-seed mismatch samples (4 for each
+     corner and VSTORE), chgtol 1e-14 stopped 6 the same way, 5 of them at ss_cold (7.5, 25.9,
+     31.6, 31.6 and 462.4 us) and one at ff_hot (12.5 us): dropped again. reltol 1e-3 (abstol and
+     chgtol kept) finished all 24 and is taken: on three samples run side by side with the old
+     setting, iterations fell by 38-39 % (tt 50,381 to 30,952; ss_cold 53,567 to 33,264; ff_hot
+     47,368 to 28,951) and error_ns moved by at most 0.42 ns (tt VSTORE 1.8 V sample 1 -75.68 to
+     -75.98 ns, ss_cold 3.0 V sample 1 21.54 to 21.12 ns, ff_hot 1.8 V sample 1 -80.51 to
+     -80.66 ns). The whole-circuit figures before and after are in the next entry's table.
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
   with "timestep too small" in EXT2 at 0.652 ms and 0.604 ms, at SWR's internal source node and
