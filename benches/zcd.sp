@@ -22,6 +22,9 @@ zcd: the real extraction sequence, VSTORE = {vstore}: flyback end against the in
 .include cells/nclr.spice
 .include cells/vmsece.spice
 .include benches/harvest_fixture.inc
+* reltol 1e-3 in place of the fixture's 2e-4: 38 % fewer iterations, error_ns within 0.5 ns, every
+* sample of the row finishes (docs/failures.md); the 8 ms benches keep 2e-4
+.option reltol=1e-3
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
 IPRE_CP VN VP PWL(0 0 {tpre} 0 {tpre+1u} {cp*vpre/50u} {tpre+50u} {cp*vpre/50u} {tpre+51u} 0 {tpre+351u} -13.2u)
 .tran 1u 1.2m 0 5u

@@ -298,11 +298,17 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      reltol 1e-3 with chgtol 1e-14 (7.05 us). On 24 fixed-seed mismatch samples (4 for each
      corner and VSTORE), chgtol 1e-14 stopped 6 the same way, 5 of them at ss_cold (7.5, 25.9,
      31.6, 31.6 and 462.4 us) and one at ff_hot (12.5 us): dropped again. reltol 1e-3 (abstol and
-     chgtol kept) finished all 24 and is taken: on three samples run side by side with the old
-     setting, iterations fell by 38-39 % (tt 50,381 to 30,952; ss_cold 53,567 to 33,264; ff_hot
-     47,368 to 28,951) and error_ns moved by at most 0.42 ns (tt VSTORE 1.8 V sample 1 -75.68 to
+     chgtol kept) finished all 24: on three samples run side by side with the old setting,
+     iterations fell by 38-39 % (tt 50,381 to 30,952; ss_cold 53,567 to 33,264; ff_hot 47,368
+     to 28,951) and error_ns moved by at most 0.42 ns (tt VSTORE 1.8 V sample 1 -75.68 to
      -75.98 ns, ss_cold 3.0 V sample 1 21.54 to 21.12 ns, ff_hot 1.8 V sample 1 -80.51 to
-     -80.66 ns). The whole-circuit figures before and after are in the next entry's table.
+     -80.66 ns). A whole `signoff run` with reltol 1e-3 in the fixture (2026-12-23, a scratch
+     tree of f0f4aaf) finished every zcd sample and sece and halfcycle at every corner, with
+     the figures of 2e-4 to four digits (vmsece gain 3.026 at tt and 2.997 at ss_cold; sece
+     P_STORE 13.19 uW at tt and 12.83 uW at ss_cold), but protect stopped at every corner
+     (1.47-5.47 ms) and vmsece at ff_hot (5.64 ms) with "timestep too small, cause
+     unrecorded", and sece and halfcycle took about as long as with 2e-4 (384-445 s and
+     371-433 s a run). Taken: reltol 1e-3 in the zcd deck alone; the 8 ms benches keep 2e-4.
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
   with "timestep too small" in EXT2 at 0.652 ms and 0.604 ms, at SWR's internal source node and
