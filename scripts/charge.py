@@ -91,11 +91,17 @@ def main(params_path, out):
             t, v = charge(voc, params, folder)
             print(f"| {voc:.1f} | {time_to(t, v, V_END):.3g} | model |")
             ax.plot(t, v, label=f"Voc {voc:.1f} V")
-    ax.set_xlabel("time [s]")
-    ax.set_ylabel("V(VSTORE) [V]")
-    ax.set_title("47 uF charged by the model (typical parameters)", fontsize=9)
+    finish(fig, ax, "time [s]", "V(VSTORE) [V]", "47 uF charged by the model (typical parameters)",
+           out)
+
+
+def finish(fig, ax, xlabel, ylabel, title, out):
+    """Labels, grid and legend, then the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

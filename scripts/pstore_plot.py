@@ -16,7 +16,7 @@ import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from charge import OSDI, read_params  # noqa: E402
+from charge import OSDI, finish, read_params  # noqa: E402
 
 VSTORES = [1.8, 2.5, 3.0]
 VOCS = [0.2 + 0.1 * i for i in range(29)]
@@ -83,13 +83,8 @@ def main(params_path, spec, out):
         ax.plot([voc], [p], "o", color=colors.get(vs, "k"), mfc="none")
         ax.annotate(bench, (voc, p), fontsize=6, xytext=(3, -8), textcoords="offset points")
     ax.plot(VOCS, [18e-9 * 250 * v * v * 1e6 for v in VOCS], "k:", label="ideal rectifier Cp fP Voc^2")
-    ax.set_xlabel("Voc [V]")
-    ax.set_ylabel("P_STORE [uW]")
-    ax.set_title("model (lines) and schematic with extracted core (circles), tt", fontsize=9)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
+    finish(fig, ax, "Voc [V]", "P_STORE [uW]",
+           "model (lines) and schematic with extracted core (circles), tt", out)
     for voc, vs, p, bench in points:
         print(f"{bench}: Voc {voc} V, VSTORE {vs} V, {p:.4g} uW")
 

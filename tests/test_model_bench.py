@@ -79,3 +79,44 @@ def test_set_params_and_missing_name():
 def test_flat_probes_touch_only_the_core():
     out = mb.flat_probes(["meas tran a find v(xc.xp.vt) at=1m", ".save v(xdut.xana.vhi) v(xdut.zen)"])
     assert out == ["meas tran a find v(xc.xp_vt) at=1m", ".save v(xdut.xana.vhi) v(xdut.zen)"]
+
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import charge  # noqa: E402
+import pstore_plot  # noqa: E402
+
+
+def test_time_to_known_answer_and_no_crossing():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [1.8, 2.2, 2.6, 3.0]
+    assert charge.time_to(t, v, 3.0) == pytest.approx(3.0)
+    assert charge.time_to(t, v, 2.0) == pytest.approx(0.5)
+    with pytest.raises(RuntimeError):
+        charge.time_to(t, v, 3.1)
+
+
+def test_read_params_missing_and_garbled(tmp_path):
+    good = tmp_path / "p.txt"
+    good.write_text("# header\nvdrop = 0.002\nvres = 0.004\neta = 0.78\ntdet = 1.3e-4\niq = 3.5e-7\n")
+    assert charge.read_params(good)["eta"] == pytest.approx(0.78)
+    short = tmp_path / "s.txt"
+    short.write_text("vdrop = 0.002\nvres = 0.004\neta = 0.78\ntdet = 1.3e-4\n")
+    with pytest.raises(ValueError):
+        charge.read_params(short)
+    bad = tmp_path / "b.txt"
+    bad.write_text("vdrop = 0.002\neta: 0.78\n")
+    with pytest.raises(ValueError):
+        charge.read_params(bad)
+
+
+def test_transistor_points_read_the_folder_names(tmp_path):
+    for folder, text in [("sece/tt", "pstore_uw = 13.19\n"), ("halfcycle/tt_vstore_3.0", "pstore_uw = 4.76\n"),
+                         ("halfcycle/ss_cold_vstore_1.8", "pstore_uw = 9.99\n")]:
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "post.log").write_text(text)
+    points = sorted(pstore_plot.transistor_points(str(tmp_path)))
+    assert points == [(0.6, 3.0, 4.76, "halfcycle"), (1.0, 2.5, 13.19, "sece")]
+    (tmp_path / "vmsece" / "tt").mkdir(parents=True)
+    (tmp_path / "vmsece" / "tt" / "post.log").write_text("gain = 3.0\n")
+    with pytest.raises(RuntimeError):
+        pstore_plot.transistor_points(str(tmp_path))
