@@ -2,7 +2,8 @@
 model gives P_STORE at Voc 1.0 V, VSTORE 2.5 V, fP 250 Hz, and one whole-circuit run gives the
 transistors' figure.
 
-    python3 -m measure.model_bench        (signoff's command bench `model`)
+    python3 -m measure.model_bench                (signoff's command bench `model`)
+    python3 -m measure.model_bench --parameters   (bench `modelpar`: the block runs alone)
 
 Each deck is one of the project's benches, put together as signoff would: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, and the deck with its own copies of the listed cells left out.
@@ -178,6 +179,7 @@ def model_power(osdi, params, folder):
         f"pre_osdi {osdi}",
         "op",
         "print v(pout) v(pnet)",
+        "rusage time",
         ".endc",
         ".end", ""])
     text = run("model", deck, folder, echo=False)
@@ -193,7 +195,16 @@ def model_power(osdi, params, folder):
 
 # ---- THE BENCH
 
-def main():
+def print_parameters(params):
+    print(f"vdrop_mv = {params['vdrop'] * 1e3:.4g}")
+    print(f"vres_mv = {params['vres'] * 1e3:.4g}")
+    print(f"eta_pct = {params['eta'] * 100:.4g}")
+    print(f"tdet_us = {params['tdet'] * 1e6:.4g}")
+    print(f"iq_na = {params['iq'] * 1e9:.4g}")
+
+
+def main(argv):
+    parameters_only = "--parameters" in argv[1:]
     root = os.getcwd()
     env = os.environ
     try:
@@ -235,6 +246,9 @@ def main():
 
     params = {"voc": VOC, "fp": FP, "vchip": vdd, "vdrop": vdrop, "vres": vres, "eta": eta,
               "tdet": tdet, "iq": iq}
+    if parameters_only:
+        print_parameters(params)
+        return 0
     p_model, p_net = model_power(osdi, params, os.path.join(top, "va"))
     with open(os.path.join(top, "params.txt"), "w") as fh:
         fh.write(f"# the model's parameters at {env.get('SIGNOFF_CORNER', '?')} "
@@ -250,11 +264,7 @@ def main():
         raise MeasureError(f"the sece run's post failed: {post.stdout.strip()} {post.stderr.strip()}")
     p_tr = need(figures(post.stdout), "pstore_uw", "sece") * 1e-6
 
-    print(f"vdrop_mv = {vdrop * 1e3:.4g}")
-    print(f"vres_mv = {vres * 1e3:.4g}")
-    print(f"eta_pct = {eta * 100:.4g}")
-    print(f"tdet_us = {tdet * 1e6:.4g}")
-    print(f"iq_na = {iq * 1e9:.4g}")
+    print_parameters(params)
     print(f"pstore_uw = {p_model * 1e6:.4g}")
     print(f"pnet_uw = {p_net * 1e6:.4g}")
     print(f"transistor_pstore_uw = {p_tr * 1e6:.4g}")
@@ -264,7 +274,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except MeasureError as err:
         print(f"model bench: {err}")
         sys.exit(1)

@@ -32,18 +32,20 @@ design failures met on the way: docs/failures.md.
 
 Every row of signoff/vmsece.toml (the specification's rows from its locked copy, then the
 project's own from the design review, doc/design_review.rst), with its worst figure, where it
-fell, its margin to the limit and the view. Every figure comes from CI's run of commit 65dc883
+fell, its margin to the limit and the view. Every figure comes from CI's run of commit 29ea914
 (`bash .ci/run` on a clean clone, empty HOME, 2026-12-23, its build/signoff/vmsece/spec/values.csv),
 except three: vmdiode_mismatch, nvc_mismatch and nvc_trip_deep, which CI's run judges at tt
 alone (signoff/pending, mismatch_corners), give their worst over every corner from
 `signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot` at commit b4a25ee (their
-blocks are unchanged since). The zcd statistic is mean +- 3 sample standard deviations of
+blocks are unchanged since; the vmd and nvc decks have since gained prints and two zero-volt
+probes for the model, and were not rerun at those corners). The zcd statistic is mean +- 3 sample standard deviations of
 error_ns, as signoff prints it; the per-corner table below comes from the same samples'
 post.log files.
 
 View "schematic, core extracted": the cells' schematics (estimated wire loads, junction areas
 on every device) with the drawn core's extracted netlist (C only) in place of its schematic;
-"schematic": a block bench without the core. There is no model yet. CI's own run
+"schematic": a block bench without the core; "model": the Verilog-A model (model/vmsece.va)
+with its parameters from the same corner's block runs (bench model, docs/datasheet.md). CI's own run
 (`bash .ci/run`) judges the same rows, the three mismatch rows above at tt only.
 
 | row | bench | what | limit | worst | where | margin | view |
@@ -55,7 +57,7 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 | vp_peak_voc3 | protect | peak abs(V_P - V_N), Voc 3.0 V, VSTORE 3.0 V, two periods from a SECE start | <= 3.3 V | 3.087 V | ss_cold | 0.2134 V | schematic, core extracted |
 | energy_voc0p6 | halfcycle | energy to the store a half cycle / 2 Cp Voc^2, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.28 % | ff_hot vstore=1.8 | 37.28 % | schematic, core extracted |
 | energy_voc0p4_stretch | halfcycle | the same at Voc 0.4 V, stretch, tt | >= 15 % | 71.98 % | tt voc=0.4 | 56.98 % | schematic, core extracted |
-| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.6 ns | ff_hot vstore=1.8, 3sigma of 20 samples | 72.45 ns | schematic, core extracted |
+| zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.7 ns | ff_hot vstore=1.8, 3sigma of 20 samples | 72.34 ns | schematic, core extracted |
 | ichip_voc1 | sece | mean VCHIP current, Voc 1.0 V, tt | <= 1 uA | 0.336 uA | tt | 0.664 uA | schematic, core extracted |
 | ipd | pd | VCHIP current in power-down | <= 100 nA | 26.8 nA | ff_hot | 73.2 nA | schematic, core extracted |
 | logic_leakage | pd | VDDL current in power-down, reported (no limit) | none | 457.1 nA | ff_hot | (reported) | schematic, core extracted |
@@ -63,7 +65,8 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 | armed | wakeup | first extraction armed after PD release | <= 500 us | 395.9 us | ss_cold | 104.1 us | schematic, core extracted |
 | ref_deadstart | deadstart | reference from a dead VCHIP | <= 500 us | 10.34 us | ss_cold | 489.7 us | schematic, core extracted |
 | ref_loop | refloop | DC gain of the reference's positive loop | <= 0.8 | 0.4308 | ff_hot | 0.3693 | schematic |
-| model_agreement | (model) | model against transistors | <= 10 % | not built | | | pending |
+| model_agreement | model | abs(P_STORE model - whole circuit) / whole circuit, Voc 1.0 V, VSTORE 2.5 V | <= 10 % | 5.663 % | ff_hot | 4.337 % | model against schematic, core extracted |
+| model_transfer | modelpar | the model's transfer efficiency from blk_pwr (planted fault sw2_dropped_zero; bench model in the run of 29ea914) | >= 64 % | 76.08 % | ss_cold | 12.08 % | schematic |
 | logic_bench | logic | self-checking logic bench failures (RTL and netlist) | <= 0 | 0 | tt | 0 | RTL, netlist |
 | logic_reset | logic | unknown outputs after reset with CLK stopped | <= 0 | 0 | tt | 0 | RTL, netlist |
 | flow_route | flow | detailed-routing violations | <= 0 | 0 | tt | 0 | routed netlist |
@@ -132,60 +135,70 @@ on every device) with the drawn core's extracted netlist (C only) in place of it
 | vhi_powerup | blk_vhi | max V(VHI), store up before VCHIP | <= 3.6 V | 3.3 V | ff_hot vstore=1.8 | 0.3 V | schematic |
 | vhi_static | blk_vhi | vhi's own current | <= 10 nA | 4.392 nA | ff_hot vstore=3.0 | 5.608 nA | schematic |
 
-The zcd row per corner and VSTORE end (error_ns over the 20 samples of each, CI's run of 65dc883 and
-`signoff sim` of the same commit, which agree to every digit: mean,
+The zcd row per corner and VSTORE end (error_ns over the 20 samples of each, CI's run of
+29ea914, whose zcd deck sets reltol 1e-3; the run of 65dc883 with 2e-4 is within 0.5 ns: mean,
 standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 
 | corner | VSTORE | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|---|---|
-| ff_hot | 1.8 V | 20 | -41.0 | 28.9 | -127.6 | 45.6 |
-| ff_hot | 3.0 V | 20 | 13.3 | 17.5 | -39.3 | 65.9 |
-| ss_cold | 1.8 V | 20 | -9.8 | 28.5 | -95.1 | 75.6 |
-| ss_cold | 3.0 V | 20 | 45.2 | 17.3 | -6.8 | 97.1 |
-| tt | 1.8 V | 20 | -35.7 | 29.4 | -123.8 | 52.4 |
-| tt | 3.0 V | 20 | 22.8 | 17.9 | -30.8 | 76.4 |
+| ff_hot | 1.8 V | 20 | -41.1 | 28.9 | -127.7 | 45.5 |
+| ff_hot | 3.0 V | 20 | 13.1 | 17.5 | -39.5 | 65.7 |
+| ss_cold | 1.8 V | 20 | -10.1 | 28.4 | -95.4 | 75.1 |
+| ss_cold | 3.0 V | 20 | 44.8 | 17.3 | -7.1 | 96.6 |
+| tt | 1.8 V | 20 | -36.0 | 29.4 | -124.1 | 52.1 |
+| tt | 3.0 V | 20 | 22.5 | 17.8 | -31.0 | 76.1 |
 
-Stretch rows are met; logic_leakage is reported only. The one open row, model_agreement, and
-everything else not built or not met stand in signoff/pending, which `make test` prints.
+Stretch rows are met; logic_leakage is reported only. Every row is met; what is not built or
+not met otherwise (the CPU budget, the mismatch rows at every corner in CI, two datasheet
+items) stands in signoff/pending, which `make test` prints. The model's parameters, its curves
+and the charging record: docs/datasheet.md.
 
 ### Run cost
 
-CPU time of each bench in CI's run of commit 65dc883 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores, 2026-12-23 10:32-11:53 UTC, 81 minutes in all), from the ngspice runs' own "Total
+CPU time of each bench in CI's run of commit 29ea914 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores, 2026-12-23 18:56-20:53 UTC, 117 minutes in all), from the ngspice runs' own "Total
 analysis time" (`python3 scripts/cputime.py FOLDER` over copies of the run logs of that run's
-build/signoff/vmsece/spec and build/signoff/core/spec); a run's range and the bench's total:
+build/signoff/vmsece/spec and build/signoff/core/spec; the model bench's one operating-point run
+of the Verilog-A model printed no time and is left out); a run's range and the bench's total:
 
 | bench | runs | CPU a run (s) | total (CPU-min) |
 |---|---|---|---|
-| core/core_zcd | 6 | 15-17 | 1.6 |
-| vmsece/blk_pwr | 6 | 16-23 | 1.9 |
-| vmsece/blk_vddl | 3 | 9-11 | 0.5 |
-| vmsece/blk_vhi | 6 | 3-6 | 0.4 |
-| vmsece/deadstart | 3 | 12-13 | 0.6 |
-| vmsece/growup | 3 | 479-533 | 25.5 |
-| vmsece/halfcycle | 7 | 365-426 | 46.2 |
-| vmsece/lopen | 3 | 185-203 | 9.6 |
-| vmsece/nvc | 29 | 6-7 | 3.2 |
-| vmsece/pd | 3 | 462-533 | 25.0 |
-| vmsece/pdrel | 3 | 498-553 | 26.1 |
-| vmsece/pkd | 3 | 32-35 | 1.6 |
-| vmsece/protect | 3 | 670-776 | 36.8 |
-| vmsece/refloop | 3 | 3-3 | 0.1 |
-| vmsece/sece | 3 | 484-525 | 24.9 |
-| vmsece/secehi | 3 | 374-415 | 19.6 |
-| vmsece/vddl_late | 3 | 110-119 | 5.8 |
-| vmsece/vmd | 23 | 8-9 | 3.2 |
-| vmsece/vmsece | 3 | 641-690 | 33.4 |
-| vmsece/wakeup | 3 | 177-201 | 9.5 |
-| vmsece/zcd | 120 | 157-198 | 354.0 |
-| all | 239 | | 629.5 |
+| core/core_zcd | 6 | 16-19 | 1.7 |
+| vmsece/blk_pwr | 6 | 17-23 | 2.0 |
+| vmsece/blk_vddl | 3 | 10-12 | 0.6 |
+| vmsece/blk_vhi | 6 | 3-7 | 0.5 |
+| vmsece/deadstart | 3 | 15-21 | 0.9 |
+| vmsece/growup | 3 | 600-680 | 32.6 |
+| vmsece/halfcycle | 7 | 511-605 | 63.3 |
+| vmsece/lopen | 3 | 217-244 | 11.5 |
+| vmsece/model | 21 | 5-546 | 31.0 |
+| vmsece/nvc | 29 | 8-10 | 4.3 |
+| vmsece/pd | 3 | 617-713 | 33.2 |
+| vmsece/pdrel | 3 | 616-675 | 32.7 |
+| vmsece/pkd | 3 | 37-39 | 1.9 |
+| vmsece/protect | 3 | 808-922 | 42.8 |
+| vmsece/refloop | 3 | 3-3 | 0.2 |
+| vmsece/sece | 3 | 491-553 | 26.2 |
+| vmsece/secehi | 3 | 466-541 | 25.6 |
+| vmsece/vddl_late | 3 | 146-171 | 7.8 |
+| vmsece/vmd | 23 | 9-12 | 4.0 |
+| vmsece/vmsece | 3 | 683-754 | 36.3 |
+| vmsece/wakeup | 3 | 220-282 | 12.6 |
+| vmsece/zcd | 120 | 136-264 | 370.5 |
+| all | 260 | | 742.1 |
 
-That run ended `SIGNOFF PASS` for signoff/core.toml and `SIGNOFF OPEN` for signoff/vmsece.toml,
-with model_agreement, which is in signoff/pending, as its only failing row. The table counts the ngspice runs
-alone; the logic and flow benches (Icarus, Yosys, OpenROAD) and the builds are not in it. The
-629.5 CPU-minutes are about four times the plan's 150, and on a 2-core machine they alone would
-take over 5 hours, past CI's 2. The budget is open in signoff/pending (cpu_budget), with the
-attempts in docs/failures.md. The zcd row is 354 of them (157-198 CPU-s a sample).
+That run ended `SIGNOFF PASS` for signoff/core.toml and for signoff/vmsece.toml, with every row
+met and the three planted faults of vmsece.toml caught. The table counts the ngspice runs of
+the rows alone; the faults' reruns (21.7 minutes of that run's time, the model bench at three
+corners among them), the logic and flow benches and the builds are not in it. The machine ran
+slower that day than in the run of 65dc883 (81 minutes): halfcycle, whose deck and settings
+did not change, took 511-605 CPU-s a run against 365-426. The zcd row, now with reltol 1e-3 in
+its deck, took 370.5 CPU-minutes against 354.0 with 2e-4 in the run of 65dc883. The fault sw2_dropped_zero has since
+moved from the bench model to the bench modelpar (the parameter runs alone), which cuts its
+rerun from three whole-circuit runs to three block sets. The 742 CPU-minutes are about five
+times the plan's 150, and on a 2-core machine they would take over 6 hours, past CI's 2. The
+budget is open in signoff/pending (cpu_budget), with the attempts in docs/failures.md. The
+zcd row is half of it.
 
 ### The main curves
 
@@ -234,19 +247,25 @@ benches at every corner and judges each figure against the specification), ngspi
 XSPICE and d_cosim, Yosys (read_slang built in), Verilator, Icarus Verilog, OpenROAD with the
 OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with pytest and KLayout's Python module
 (`klayout`; $PYTHON_EXE names that Python if it is not python3), Magic and netgen (signoff's
-LVS and extraction); the IHP SG13G2 kit in $PDK_ROOT.
+LVS and extraction), OpenVAF (the model); the IHP SG13G2 kit in $PDK_ROOT. The plots
+(`make plots`, `make charge`, `make pstore`) also need matplotlib, which CI does not use.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything failing stands in signoff/pending, the one list of what is not met or not built.
 
 Other targets: `make logic` (synthesis, the Verilator library, the stdcell netlist),
 `make logic-test`, `make flow` (the sequencer through the stock OpenROAD flow), `make unit`,
-`make plots`, `make layout` (the drawn core, build/layout/core.gds), `make layout-png`.
+`make plots`, `make layout` (the drawn core, build/layout/core.gds), `make layout-png`,
+`make model` (the Verilog-A model, build/model/vmsece.osdi), `make charge` (the model charges
+the store from 1.8 to 3.0 V: a table and docs/img/charge.png), `make pstore` (the model's
+P_STORE against Voc with a sign-off run's tt figures as points: docs/img/pstore.png),
+`make typical-params` (model/typical_params.txt from a sign-off run's model bench at tt).
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `vmsece.spice` is the top (instances, wiring, estimated wire loads) |
+| model/ | the Verilog-A model and its typical parameters |
 | rtl/ | the sequencer (`seq.sv`) and its one-vector wrapper for Verilator |
 | layout/ | the core's layout script (`core.py`) and its picture's generator |
 | benches/ | plain ngspice decks; `harvest_fixture.inc` is the shared fixture of the whole-circuit benches |

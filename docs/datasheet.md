@@ -4,8 +4,8 @@ VM-SECE piezoelectric harvester macro on IHP SG13G2: one beam (Cp = 18 nF, fP = 
 47 uF store through an off-chip 2.2 mH inductor. Every figure below names its run and its view.
 The view "schematic" below is the cells' schematics (estimated wire loads, junction areas on
 every device) with the drawn core's extracted netlist (C only) in place of the core's schematic
-wherever a bench holds the core; the area is the drawn core's (**extracted layout**); there is
-no model yet. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, 0 C, resistors and capacitors
+wherever a bench holds the core; the area is the drawn core's (**extracted layout**); "model" is the
+Verilog-A model (model/vmsece.va) with its parameters from the same corner's block runs. Corners: tt (3.0 V, 27 C), ss_cold (ss, 2.7 V, 0 C, resistors and capacitors
 wcs), ff_hot (ff, 3.3 V, 70 C, bcs); VDDL 1.2 V +-10 % with them.
 
 Run for every figure unless said: `signoff sim signoff/vmsece.toml BENCH` at all three corners
@@ -81,11 +81,94 @@ The sece bench stops CLK just after ARMED (harvesting needs no CLK edge). The VD
 carries the d_cosim sequencer's output buffers and the analog cells' VDDL parts only (the sequencer's own flops are an event-driven model in this bench), so the logic's
 clocked current is not in it; bench pd gives its static part.
 
+## The model
+
+The model (model/vmsece.va, compiled by OpenVAF with `make model`) is cycle-averaged and
+event-free. A half cycle swings Cp by 2 Voc from the residual left by the last extraction.
+Once the swing passes VSTORE plus the NVC drop, the rest goes to the store in voltage mode.
+The trigger comes late by the detector timing error, and the extraction moves what is left on
+Cp with the transfer efficiency. Two half cycles make a period:
+
+    Vpk   = 2 Voc - Vres
+    Vcl   = VSTORE + Vdrop
+    E_vm  = VSTORE Cp (Vpk - Vcl)  if Vpk > Vcl, else 0;  Vext = min(Vpk, Vcl)
+    Vext  = Vext - Voc (1 - cos(2 pi fP tdet))
+    P     = 2 fP (E_vm + eta Cp Vext^2 / 2),   P_net = P - VCHIP Iq
+
+The model returns P as a current P/VSTORE into the store's node and as the voltages of two
+output nodes (P and P_net). The bench `model` (measure/model_bench.py) takes the five parameters
+from block runs at each corner and compares the model's P_STORE at Voc 1.0 V, VSTORE 2.5 V,
+fP 250 Hz with one whole-circuit run (the deck of bench sece) at the same corner:
+
+| parameter | block run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Vdrop: \|V_P\| over VSTORE as VM conduction ends | vmd | 2.34 mV | 1.77 mV | 2.86 mV |
+| Vres: Cp after EXT1, the peak's polarity positive | blk_pwr, Cp from 2.0 V into 2.5 V | 3.82 mV | 31.67 mV | -6.72 mV |
+| eta: store energy over Cp (2 Voc)^2 / 2 | blk_pwr | 77.93 % | 76.08 % | 78.66 % |
+| tdet: PEAK's lag after a 2.0 V peak, as time | pkd, window of 2.0 V | 129.0 us | 133.7 us | 134.7 us |
+| Iq: mean VCHIP current | pkd (core, reference), vmd, nvc, blk_vhi, core_zcd (ZEN's share) | 346.5 nA | 232.9 nA | 590.3 nA |
+
+| figure (Voc 1.0 V, VSTORE 2.5 V) | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| P_STORE, model | 13.69 uW | 12.97 uW | 13.94 uW | model |
+| P_STORE, whole circuit | 13.19 uW | 12.83 uW | 13.19 uW | schematic |
+| model error (row model_agreement, limit 10 %) | 3.79 % | 1.10 % | 5.66 % | model |
+| net power, model | 12.65 uW | 12.34 uW | 11.99 uW | model |
+
+Run: the bench model in CI's run of commit 29ea914 (`bash .ci/run` on a clean clone,
+2026-12-23); `signoff sim signoff/vmsece.toml model` at the three corners on the tree of
+d2d19ca gave the same figures. tdet stands for the pkd's whole lag (its tracker and comparator), 20.5-22.3 mV below a
+2.0 V peak. Iq leaves out the shifters' and drivers' switching charge and the logic. Against the
+whole circuit's mean VCHIP current (bench sece at tt, 0.336 uA) it reads 0.347 uA, 3 % high.
+
+The model charges the store from 1.8 to 3.0 V with the typical parameters (`make charge`,
+model/typical_params.txt from the bench at tt):
+
+| Voc (V) | 1.8 to 3.0 V (s) | view |
+|---|---|---|
+| 0.6 | 27.5 | model |
+| 1.0 | 9.86 | model |
+| 2.0 | 2.53 | model |
+
+![charging record](img/charge.png)
+
+P_STORE against Voc at three VSTORE settings, with the whole-circuit runs at tt of the same CI
+run as points (`make pstore`). The model lies within 1 % of vmsece (54.48 uW at Voc 2.0 V,
+VSTORE 2.5 V) and protect (110.7 uW at Voc 3.0 V, VSTORE 3.0 V), 3.8 % over sece and 4.8 % over
+secehi (22.09 uW against 23.16 uW at Voc 1.3 V, VSTORE 3.0 V):
+
+![P_STORE against Voc](img/pstore.png)
+
 ## Area
 
 Only the core is drawn: core_pkd, core_zcd and core_bias, by layout/core.py from the kit's
-PCells (picture: docs/img/core_layout.png). The other blocks have no layout yet, so the
-macro's area is not known.
+PCells (picture: docs/img/core_layout.png). The other blocks have no layout, so their area is
+an estimate from their devices (`make area`, scripts/area.py): each MOS as its fingers with
+contacted source and drain and gate ends, each MIM capacitor and resistor with a 1 um ring,
+each kit standard cell and the synthesised sequencer at their Liberty areas, all times 2 for
+spacing, wells, guard rings and wires.
+
+| block | instances | device area (um^2) | estimate (um^2) | view |
+|---|---|---|---|---|
+| drvn | 4 | 1081 | 2162 | estimate |
+| drvp | 2 | 1206 | 2412 | estimate |
+| drvr | 1 | 915 | 1830 | estimate |
+| lsup | 12 | 812 | 1623 | estimate |
+| nclr | 1 | 631 | 1262 | estimate |
+| nvc | 1 | 1924 | 3848 | estimate |
+| pwr | 1 | 2777 | 5554 | estimate |
+| ref | 1 | 2088 | 4176 | estimate |
+| seq_cosim (the sequencer's kit output buffers) | 1 | 109 | 218 | estimate |
+| uvlo | 1 | 1040 | 2081 | estimate |
+| vhi | 1 | 24777 | 49554 | estimate |
+| vmdiode | 1 | 4563 | 9126 | estimate |
+| seq (stdcells, Yosys with the typical Liberty) | 1 | 1432 | 2863 | estimate |
+| core (drawn, bounding box) | 1 | | 18312 | extracted layout |
+| macro, without pads | | | 105020 | estimate |
+
+The estimate counts vhi's 4 hold capacitors (75 x 75 um each, 23,716 um^2 with their rings,
+47,432 um^2 doubled) beside the devices. A MIM capacitor sits between the top metals, so drawn
+over other devices they would take up to 45 % off the macro's estimate.
 
 | figure | value | view |
 |---|---|---|
@@ -95,4 +178,5 @@ macro's area is not known.
 Run: `signoff run signoff/core.toml -j 2` on the layout drawn for the redesigned core_pkd
 (figure core.area_um2; DRC, LVS and the core's zcd_lead row passed at all three corners),
 2026-12-22. The core grew from 14814 um^2 with the pkd's attenuator capacitors, its 15
-comparator units and the spacing kept around C1, N, VA and VT.
+comparator units and the spacing kept around C1, N, VA and VT. The estimate: `make area`,
+2026-12-23, on the cells of commit 29ea914.

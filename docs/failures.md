@@ -337,6 +337,14 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   - With the three fixes, `signoff sim signoff/vmsece.toml zcd` (2026-12-23, all corners, 8
     runs at once) finishes all 120 samples: mean +- 3 sigma within -127.6..+97.1 ns, 179-243
     CPU-s a sample (201 on average; 402.5 CPU-minutes for the row).
+- **A bench of the sequencer's stdcell transistor netlist alone, clocked, stopped** (2026-12-23,
+  by hand at tt: the netlist on VDDL, its flags from 1 kohm sources with 20 ns edges, CLK
+  running, for the logic's clocked VDDL current). With VDDL ramped from 0 V over 10 us every
+  setting tried stopped in the ramp at 1.3-2.7 us ("timestep too small, trouble with node
+  vddl"; gear with reltol 1e-4 or 1e-3, trap, rshunt 1e12, 1 ohm and 1 nF on VDDL), and with the
+  fixture's tolerances at 560 us after 172 CPU-s. With VDDL up from the operating point the run
+  stopped at 106 us, a CLK edge, in the same way. Not mended yet: the datasheet's clocked VDDL
+  current stays open in signoff/pending.
 - **The logic's inputs were kit buffers in transistors loaded by nothing but a bridge.** Their
   ~10 ps output edges cost time points at every flag edge, as CLK's had. Fix: each input
   carries its load as a 3 fF capacitor into its bridge, as CLK does. One zcd sample at tt
