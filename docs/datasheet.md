@@ -98,7 +98,10 @@ Cp with the transfer efficiency. Two half cycles make a period:
 The model returns P as a current P/VSTORE into the store's node and as the voltages of two
 output nodes (P and P_net). The bench `model` (measure/model_bench.py) takes the five parameters
 from block runs at each corner and compares the model's P_STORE at Voc 1.0 V, VSTORE 2.5 V,
-fP 250 Hz with one whole-circuit run (the deck of bench sece) at the same corner:
+fP 250 Hz with one whole-circuit run (the deck of bench sece) at the same corner. The bench
+`modelpar` makes the same block runs alone, for the row model_transfer (eta at least 64 %),
+which the planted fault sw2_dropped_zero (SW2 drawn at a tenth of its width: eta 54.6-58.7 %)
+must fail:
 
 | parameter | block run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
