@@ -78,7 +78,6 @@ end
 * while ZEN is high, less the parked level before it
 let ion = 1
 let ioff = 1
-
 let ivdd = -i(vdd)
 meas tran ion avg ivdd from=12u to=$&tz
 meas tran ioff avg ivdd from=5u to=9.9u

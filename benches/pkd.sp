@@ -94,6 +94,8 @@ if missed = 0
 end
 echo "early_fires = $&early"
 
+echo "missed_peaks = $&missed"
+
 * SUPPLY CURRENT
 * core (pkd running, zcd parked), reference and the bias diodes, over window 6 (2.0 V peak)
 let ich = 1
@@ -103,7 +105,6 @@ if ich ne 1
   let ichip_na = ich*1e9
   echo "ichip_na = $&ichip_na"
 end
-echo "missed_peaks = $&missed"
 
 * TRACKER STEP: VT - VA held after the 40 mV step, and any PEAK on the flat top
 let vt1 = -1

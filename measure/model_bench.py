@@ -1,13 +1,3 @@
-"""The model bench: block runs give the model's five parameters at this corner, the Verilog-A
-model gives P_STORE at Voc 1.0 V, VSTORE 2.5 V, fP 250 Hz, and one whole-circuit run gives the
-transistors' figure.
-
-    python3 -m measure.model_bench                (signoff's command bench `model`)
-    python3 -m measure.model_bench --parameters   (bench `modelpar`: the block runs alone)
-
-Each deck is one of the project's benches, put together as signoff would: $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, and the deck with its own copies of the listed cells left out.
-"""
 import math
 import os
 import re
@@ -25,6 +15,7 @@ CELLS = ["nvc", "vmdiode", "vhi", "core", "ref", "uvlo", "lsup", "drvn", "drvp",
          "nclr"]
 OSDI = "build/model/vmsece.osdi"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 WINDOW = re.compile(r"^window\s+(\d+)\s+peak\s+([-+0-9.eE]+)\s+lag_mv\s+([-+0-9.eE]+)\s*$")
@@ -96,7 +87,7 @@ def inline(path, root, drop, seen=None):
         if not m:
             out.append(line.replace("$ROOT", root))
             continue
-        target = m.group(1).strip("\"'").replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+        target = m.group(1).strip("\"'").replace("$PDK_ROOT", PDK_ROOT)
         base = os.path.splitext(os.path.basename(target))[0]
         if target.startswith("cells/") and base in drop:
             continue
@@ -138,13 +129,14 @@ def flat_probes(lines):
 
 
 def assemble(deck, root, header, netlist, params):
-    """The deck after the corner's header and the cells' netlist, with its parameters set."""
+    """The deck as signoff would run it: the corner's header and the cells' netlist first, the
+    deck's own copies of the listed cells left out, its parameters set."""
     lines = set_params(inline(os.path.join(root, deck), root, set(CELLS)), params)
     with open(netlist) as fh:
         if "extracted" in fh.read(2000):
             lines = flat_probes(lines)
-    stdcell = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {stdcell}"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}",
+                      f".include {os.path.join(PDK_ROOT, STDCELL)}"]
                       + lines[1:]) + "\n"
 
 
@@ -167,14 +159,18 @@ def run(name, deck_text, folder, echo=True):
     return text
 
 
+def model_card(name, params):
+    """The .model line of the compiled model with these parameters."""
+    return f".model {name} vmsece " + " ".join(f"{k}={v:.6g}" for k, v in params.items())
+
+
 def model_power(osdi, params, folder):
     """P_STORE and net power (W) from the compiled model at VSTORE."""
-    cards = " ".join(f"{k}={v:.6g}" for k, v in params.items())
     deck = "\n".join([
         "model: the Verilog-A model at one operating point",
         f"VST store 0 {VSTORE}",
         "NVM store pout pnet 0 harvester",
-        f".model harvester vmsece {cards}",
+        model_card("harvester", params),
         ".control",
         f"pre_osdi {osdi}",
         "op",
@@ -211,7 +207,7 @@ def main(argv):
         header, netlist, top = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
         vdd = float(env["SIGNOFF_VDD"])
     except KeyError as err:
-        raise MeasureError(f"{err} is not set: run as signoff's command bench `model`")
+        raise MeasureError(f"{err} is not set: run as signoff's command bench model or modelpar")
     osdi = os.path.join(root, OSDI)
     if not os.path.exists(osdi):
         raise MeasureError(f"no {OSDI}: make model")

@@ -1,13 +1,4 @@
-"""Area estimate of the macro from its devices (`make area`, a table for docs/datasheet.md).
-
-    python3 scripts/area.py [CORE_GDS]
-
-Each block's devices are summed from cells/*.spice through the hierarchy of cells/vmsece.spice:
-a MOS as its fingers with a contacted source/drain and a gate extension, a MIM capacitor and a
-resistor as their bodies with a spacing ring, a kit standard cell at its Liberty area, and the
-logic at Yosys's Liberty area. A factor of 2 stands for spacing, wells, guard rings and wires.
-The drawn core's own area comes from its GDS when given.
-"""
+"""usage: python3 scripts/area.py [CORE_GDS]"""
 import glob
 import os
 import re
@@ -144,15 +135,15 @@ def main(argv):
     for block, (n, a) in sorted(blocks.items()):
         total += a * WIRING
         label = "seq_cosim (the sequencer's kit output buffers)" if block == "seq_cosim" else block
-        print(f"| {label} | {n} | {a:.0f} | {a * WIRING:.0f} | estimate |")
+        print(f"| {label} | {n} | {a:.0f} | {a * WIRING:.0f} | schematic, estimated |")
     seq = logic_area(os.path.join(ROOT, SYN_LOG))
     total += seq * WIRING
-    print(f"| seq (stdcells, Yosys with the typical Liberty) | 1 | {seq:.0f} | {seq * WIRING:.0f} | estimate |")
+    print(f"| seq (stdcells, Yosys with the typical Liberty) | 1 | {seq:.0f} | {seq * WIRING:.0f} | synthesised netlist, estimated |")
     if len(argv) > 1:
         core = gds_area(argv[1])
         total += core
         print(f"| core (drawn, bounding box) | 1 | | {core:.0f} | extracted layout |")
-    print(f"| macro, without pads | | | {total:.0f} | estimate |")
+    print(f"| macro, without pads | | | {total:.0f} | estimated |")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,4 @@
-"""The model alone charges C_STORE (47 uF) from 1.8 to 3.0 V (`make charge`, generator of
-docs/img/charge.png).
-
-    python3 scripts/charge.py PARAMS OUT.png
-
-PARAMS holds the model's parameters as `name = value` lines (model/typical_params.txt, from
-the model bench at tt). Prints the time to 3.0 V at each Voc as a table row. Needs the compiled
-model (make model) and matplotlib.
-"""
+"""usage: python3 scripts/charge.py PARAMS OUT.png"""
 import os
 import re
 import subprocess
@@ -14,6 +6,10 @@ import sys
 import tempfile
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+
+from measure.model_bench import model_card  # noqa: E402
+
 OSDI = os.path.join(ROOT, "build/model/vmsece.osdi")
 VOCS = [0.6, 1.0, 2.0]
 V_START, V_END, C_STORE = 1.8, 3.0, 47e-6
@@ -38,12 +34,11 @@ def read_params(path):
 
 def charge(voc, params, folder):
     """(t, v) of the store from V_START until it passes V_END."""
-    cards = " ".join(f"{k}={v:.6g}" for k, v in params.items())
     deck = "\n".join([
         f"charge: the model charges 47 uF from {V_START} V, Voc {voc} V",
         f"CST store 0 {C_STORE}",
         "NVM store pout pnet 0 harvester",
-        f".model harvester vmsece voc={voc} {cards}",
+        model_card("harvester", dict(params, voc=voc)),
         f".ic v(store)={V_START}",
         ".control",
         f"pre_osdi {OSDI}",

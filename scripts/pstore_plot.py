@@ -1,12 +1,4 @@
-"""P_STORE against Voc: the model's curves with the transistors' figures as points (generator
-of docs/img/pstore.png, `make pstore`).
-
-    python3 scripts/pstore_plot.py PARAMS SPEC_FOLDER OUT.png
-
-PARAMS holds the model's parameters (model/typical_params.txt); SPEC_FOLDER is a sign-off
-run's spec/ folder, whose whole-circuit runs at tt (post.log, pstore_uw) give the points.
-Needs the compiled model (make model) and matplotlib.
-"""
+"""usage: python3 scripts/pstore_plot.py PARAMS SPEC_FOLDER OUT.png"""
 import glob
 import os
 import re
@@ -17,6 +9,7 @@ import tempfile
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from charge import OSDI, finish, read_params  # noqa: E402
+from measure.model_bench import figures, model_card  # noqa: E402
 
 VSTORES = [1.8, 2.5, 3.0]
 VOCS = [0.2 + 0.1 * i for i in range(29)]
@@ -27,13 +20,12 @@ BENCHES = {"sece": (1.0, 2.5), "vmsece": (2.0, 2.5), "secehi": (1.3, 3.0), "prot
 
 def model_curves(params):
     """{vstore: [P_STORE in uW at each of VOCS]} from one operating-point run of the model."""
-    cards = " ".join(f"{k}={v:.6g}" for k, v in params.items())
     lines = ["pstore: the model over Voc and VSTORE"]
     for i, vs in enumerate(VSTORES):
         for j, voc in enumerate(VOCS):
             lines += [f"VS{i}_{j} s{i}_{j} 0 {vs}",
                       f"N{i}_{j} s{i}_{j} p{i}_{j} q{i}_{j} 0 h{i}_{j}",
-                      f".model h{i}_{j} vmsece voc={voc:.3f} {cards}"]
+                      model_card(f"h{i}_{j}", dict(params, voc=round(voc, 3)))]
     lines += [".control", f"pre_osdi {OSDI}", "op"]
     lines += [f"print v(p{i}_{j})" for i in range(len(VSTORES)) for j in range(len(VOCS))]
     lines += [".endc", ".end", ""]
@@ -59,10 +51,10 @@ def transistor_points(spec):
             m = re.search(r"voc_([0-9.]+)", tag)
             o = float(m.group(1)) if m else voc
             with open(os.path.join(folder, "post.log")) as fh:
-                found = re.findall(r"^pstore_uw = ([-+0-9.eE]+)", fh.read(), re.M)
-            if not found:
+                found = figures(fh.read())
+            if "pstore_uw" not in found:
                 raise RuntimeError(f"{folder}: no pstore_uw")
-            points.append((o, v, float(found[-1]), bench))
+            points.append((o, v, found["pstore_uw"], bench))
     if not points:
         raise RuntimeError(f"no whole-circuit run at tt below {spec}")
     return points

@@ -153,21 +153,21 @@ spacing, wells, guard rings and wires.
 
 | block | instances | device area (um^2) | estimate (um^2) | view |
 |---|---|---|---|---|
-| drvn | 4 | 1081 | 2162 | estimate |
-| drvp | 2 | 1206 | 2412 | estimate |
-| drvr | 1 | 915 | 1830 | estimate |
-| lsup | 12 | 812 | 1623 | estimate |
-| nclr | 1 | 631 | 1262 | estimate |
-| nvc | 1 | 1924 | 3848 | estimate |
-| pwr | 1 | 2777 | 5554 | estimate |
-| ref | 1 | 2088 | 4176 | estimate |
-| seq_cosim (the sequencer's kit output buffers) | 1 | 109 | 218 | estimate |
-| uvlo | 1 | 1040 | 2081 | estimate |
-| vhi | 1 | 24777 | 49554 | estimate |
-| vmdiode | 1 | 4563 | 9126 | estimate |
-| seq (stdcells, Yosys with the typical Liberty) | 1 | 1432 | 2863 | estimate |
+| drvn | 4 | 1081 | 2162 | schematic, estimated |
+| drvp | 2 | 1206 | 2412 | schematic, estimated |
+| drvr | 1 | 915 | 1830 | schematic, estimated |
+| lsup | 12 | 812 | 1623 | schematic, estimated |
+| nclr | 1 | 631 | 1262 | schematic, estimated |
+| nvc | 1 | 1924 | 3848 | schematic, estimated |
+| pwr | 1 | 2777 | 5554 | schematic, estimated |
+| ref | 1 | 2088 | 4176 | schematic, estimated |
+| seq_cosim (the sequencer's kit output buffers) | 1 | 109 | 218 | schematic, estimated |
+| uvlo | 1 | 1040 | 2081 | schematic, estimated |
+| vhi | 1 | 24777 | 49554 | schematic, estimated |
+| vmdiode | 1 | 4563 | 9126 | schematic, estimated |
+| seq (stdcells, Yosys with the typical Liberty) | 1 | 1432 | 2863 | synthesised netlist, estimated |
 | core (drawn, bounding box) | 1 | | 18312 | extracted layout |
-| macro, without pads | | | 105020 | estimate |
+| macro, without pads | | | 105020 | estimated |
 
 The estimate counts vhi's 4 hold capacitors (75 x 75 um each, 23,716 um^2 with their rings,
 47,432 um^2 doubled) beside the devices. A MIM capacitor sits between the top metals, so drawn

@@ -337,6 +337,12 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   - With the three fixes, `signoff sim signoff/vmsece.toml zcd` (2026-12-23, all corners, 8
     runs at once) finishes all 120 samples: mean +- 3 sigma within -127.6..+97.1 ns, 179-243
     CPU-s a sample (201 on average; 402.5 CPU-minutes for the row).
+- **The model bench's block decks did not run as signoff's own** (2026-12-23, its first runs
+  at tt). A command bench gets only the listed cells' netlist: the pkd deck stopped at
+  "unknown subckt sg13g2_inv_1", and then at "no such vector v(xc.xp.vt)", because the
+  extracted core names its nets flat (xp_vt). Fix: the bench includes the kit's stdcell
+  netlist and writes probes into the core as the extracted names (measure/model_bench.py,
+  flat_probes, with a test).
 - **A bench of the sequencer's stdcell transistor netlist alone, clocked, stopped** (2026-12-23,
   by hand at tt: the netlist on VDDL, its flags from 1 kohm sources with 20 ns edges, CLK
   running, for the logic's clocked VDDL current). With VDDL ramped from 0 V over 10 us every
