@@ -19,12 +19,5 @@ sece: whole circuit, Voc = 1.0 V, VSTORE = 2.5 V (SECE only), beam from 0.45 ms,
 .include benches/harvest_fixture.inc
 XDUT VP VN LXA LXB VSTORE VCHIP VDDL 0 CLK PD RSTN ARMED VM FAULT vmsece
 .tran 1u 7.45m 0 5u
-.control
-save time v(vstore) v(vchip) v(vddl) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata harvest.txt v(vstore) v(vchip) v(vddl) v(vp) v(vn) v(lxa) v(lxb) i(vli) i(vchip) i(vddls) v(xdut.xana.vhi) v(xdut.zen) v(fault) v(armed) v(xdut.xana.gr) v(xdut.zc) v(xdut.peak) v(xdut.vmon) v(m_voc) v(m_vstore) v(m_vdd) v(m_vddl) v(m_tbeam) v(m_tpd) i(vstp) v(pd) v(xdut.polp) v(xdut.poln) v(xdut.nrst) v(xdut.pkrst)
-rusage time
-.endc
+.include benches/harvest_control.inc
 .end

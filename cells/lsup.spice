@@ -1,8 +1,3 @@
-* lsup: level shifter from the 1.2 V logic (VDDL) to a high rail VH (VCHIP or VHI).
-* Cross-coupled sg13_hv PMOS latch flipped by sg13_hv NMOS pull-downs; static current
-* is leakage only, and the output is defined whenever VDDL and VH are up.
-* Ports: IN (VDDL-level) VDDL VH VSS OUT (= IN, 0/VH) OUTB (= not IN, 0/VH) LOCK0 LOCK1
-*        (VCHIP-level) LOCK0B LOCK1B (0 or VCHIP, active low)
 .subckt lsup IN VDDL VH VSS OUT OUTB LOCK0 LOCK1 LOCK0B LOCK1B
 * input inverter on VDDL gives the complementary drive; lv devices, VDDL is their rail
 XMI1 INB IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.25p as=0.25p pd=2.16u ps=2.16u

@@ -23,7 +23,7 @@
 *      edge, more than the rest of the macro together, and on the eight other inputs ~4 % of a
 *      zcd sample's points and 6 % of its CPU time (docs/failures.md). The flags come from
 *      VDDL-powered down-shift inverters in the analog cells; PD and RSTN from the pins.
-CI_RSTN   RSTN     VSS    3f   $ RSTN fans out to 9 flops in the netlist: one input stands for the first gate
+CI_RSTN   RSTN     VSS    3f ; RSTN fans out to 9 flops in the netlist: one input stands for the first gate
 CI_PD     PD       VSS    3f
 CI_CLK    CLK      VSS    3f
 CI_PEAK   PEAK     VSS    3f
@@ -54,19 +54,19 @@ about [d_refen d_cmpen d_vmen d_zen d_pkrst d_nrst d_park d_sw1p d_sw1n d_sw2 d_
 + t_rise=1n t_fall=1n
 
 * ---- outputs: buf_1 each; the next stage is an lsup input (two small gates), within a buf_1's drive
-xo_refen  REFEN  a_refen  VDDL VSS sg13g2_buf_1   $ drives the lsup of ref's PDH
-xo_cmpen  CMPEN  a_cmpen  VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_vmen   VMEN   a_vmen   VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_zen    ZEN    a_zen    VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_pkrst  PKRST  a_pkrst  VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_nrst   NRST   a_nrst   VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_park   PARK   a_park   VDDL VSS sg13g2_buf_1   $ drives one lsup
-xo_sw1p   SW1P   a_sw1p   VDDL VSS sg13g2_buf_1   $ drives one lsup; the tapered driver follows it
-xo_sw1n   SW1N   a_sw1n   VDDL VSS sg13g2_buf_1   $ drives one lsup; the tapered driver follows it
-xo_sw2    SW2    a_sw2    VDDL VSS sg13g2_buf_1   $ drives one lsup; the tapered driver follows it
-xo_sw3    SW3    a_sw3    VDDL VSS sg13g2_buf_1   $ drives one lsup; the tapered driver follows it
-xo_swr    SWR    a_swr    VDDL VSS sg13g2_buf_1   $ drives one lsup; the tapered driver follows it
-xo_armed  ARMED  a_armed  VDDL VSS sg13g2_buf_1   $ status output
-xo_vm     VM     a_vm     VDDL VSS sg13g2_buf_1   $ status output
-xo_fault  FAULT  a_fault  VDDL VSS sg13g2_buf_1   $ status output
+xo_refen  REFEN  a_refen  VDDL VSS sg13g2_buf_1 ; drives the lsup of ref's PDH
+xo_cmpen  CMPEN  a_cmpen  VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_vmen   VMEN   a_vmen   VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_zen    ZEN    a_zen    VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_pkrst  PKRST  a_pkrst  VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_nrst   NRST   a_nrst   VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_park   PARK   a_park   VDDL VSS sg13g2_buf_1 ; drives one lsup
+xo_sw1p   SW1P   a_sw1p   VDDL VSS sg13g2_buf_1 ; drives one lsup; the tapered driver follows it
+xo_sw1n   SW1N   a_sw1n   VDDL VSS sg13g2_buf_1 ; drives one lsup; the tapered driver follows it
+xo_sw2    SW2    a_sw2    VDDL VSS sg13g2_buf_1 ; drives one lsup; the tapered driver follows it
+xo_sw3    SW3    a_sw3    VDDL VSS sg13g2_buf_1 ; drives one lsup; the tapered driver follows it
+xo_swr    SWR    a_swr    VDDL VSS sg13g2_buf_1 ; drives one lsup; the tapered driver follows it
+xo_armed  ARMED  a_armed  VDDL VSS sg13g2_buf_1 ; status output
+xo_vm     VM     a_vm     VDDL VSS sg13g2_buf_1 ; status output
+xo_fault  FAULT  a_fault  VDDL VSS sg13g2_buf_1 ; status output
 .ends seq_cosim

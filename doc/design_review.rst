@@ -1,11 +1,14 @@
 Design review
 =============
 
-The findings of the plan's review (R1-R12), of the second review of the plan (S1, S2) and of the
-review of the first circuit (R13-R20), each with its failing case, its severity, the fix or the
-reason for none, and the test or run that shows it closed. Rows and benches are those of
-``signoff/vmsece.toml`` and ``signoff/core.toml``; their figures are in the README's results
-table with the run that made them.
+The findings of the plan's review (R1-R12), of the second review of the plan (S1, S2), of the
+review of the first circuit (R13-R20) and one on the documents (D1), each with its failing
+case, its severity, the fix or the reason for none, and the test or run that shows it closed.
+Of the review of the corners, the drawn core and the model (R21-R27) only R27's housekeeping
+is built; the other findings, and R27's mismatch runs at every corner, stand in
+signoff/pending. Rows and benches are those of ``signoff/vmsece.toml`` and
+``signoff/core.toml``; their figures are in the README's results table with the run that made
+them.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +81,9 @@ table with the run that made them.
    * - R9
      - Logic leakage unseen (d_cosim draws no current)
      - serious
-     - bench pd holds the synthesised netlist as the kit's stdcell transistors in its
-       power-down state
+     - bench pd runs the synthesised netlist as the kit's stdcell transistors in its
+       power-down state, in a run of its own on the macro's supply, and adds its VDDL current
+       to the macro's
      - logic_leakage (pd.ilogic_na), reported
    * - R10
      - POL and VMON are VDDL outputs of blocks with no VDDL pin
@@ -164,4 +168,16 @@ table with the run that made them.
      - Two review tables, a useless NRST driver stage, file headers that summarise
      - low
      - this one table; the NRST stage replaced by nclr; new files without headers
+     - reading
+   * - D1
+     - The lockout's threshold gap on 0.1 V/ms ramps was called its hysteresis, and vddl_late's
+       ARMED time, counted by the sequencer model before VDDL rose, was given as the chip's
+     - low
+     - the documents say what each figure is
+     - reading
+   * - R27
+     - Housekeeping: a port summary at the top of lsup, a header line in the model, ``$`` and
+       ``;`` end-of-line comments mixed in the cells
+     - low
+     - the header and the summary removed; ``;`` in every cell
      - reading

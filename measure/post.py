@@ -160,19 +160,23 @@ def wakeup_figures(tab):
     return out
 
 
+PD_WINDOW = 0.4e-3   # s, the settled stretch at the end of a pd run
+
+
 def pd_figures(tab):
-    """Settled power-down currents over the last 0.4 ms of the run, and the extraction that PD
-    entry forced."""
+    """Settled power-down currents over the last PD_WINDOW of the run, and the extraction that
+    PD entry forced. macro_vddl_na is the macro's own VDDL current; the pd bench
+    (measure/pd_bench.py) adds the sequencer's stdcell transistors' to it for ilogic_na."""
     t = tab.t
     vddl = tab["v(m_vddl)"][0]
     t_pd = tab["v(m_tpd)"][0]
-    a, b = t[-1] - 0.4e-3, t[-1]
+    a, b = t[-1] - PD_WINDOW, t[-1]
     if a < t_pd + 0.2e-3:
         raise MeasureError("the run ends too soon after PD to be settled")
     zen = tab["v(xdut.zen)"]
     return {
         "ichip_na": -1e9 * mean(t, tab["i(vchip)"], a, b),
-        "ilogic_na": -1e9 * mean(t, tab["i(vddls)"], a, b),
+        "macro_vddl_na": -1e9 * mean(t, tab["i(vddls)"], a, b),
         "istore_na": 1e9 * mean(t, tab["i(vstp)"], a, b),
         "extractions_after_pd": len(crossings(t, zen, vddl / 2, "rise", t_pd, b)),
         "armed_end": 1 if value_at(t, tab["v(armed)"], b) > vddl / 2 else 0,

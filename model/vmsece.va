@@ -1,4 +1,3 @@
-// Cycle-averaged VM-SECE harvester: stored power from Voc, VSTORE and fP.
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -33,14 +33,15 @@ design failures met on the way: docs/failures.md.
 Every row of signoff/vmsece.toml (the specification's rows from its locked copy, then the
 project's own from the design review, doc/design_review.rst), with its worst figure, where it
 fell, its margin to the limit and the view. Every figure comes from CI's run of commit 29ea914
-(`bash .ci/run` on a clean clone, empty HOME, 2026-12-23, its build/signoff/vmsece/spec/values.csv),
-except three: vmdiode_mismatch, nvc_mismatch and nvc_trip_deep, which CI's run judges at tt
-alone (signoff/pending, mismatch_corners), give their worst over every corner from
-`signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot` at commit b4a25ee (their
-blocks are unchanged since; the vmd and nvc decks have since gained prints and two zero-volt
-probes for the model, and were not rerun at those corners). The zcd statistic is mean +- 3 sample standard deviations of
-error_ns, as signoff prints it; the per-corner table below comes from the same samples'
-post.log files.
+(`bash .ci/run` on a clean clone, empty HOME, 2026-12-23, its
+build/signoff/vmsece/spec/values.csv), except three: vmdiode_mismatch, nvc_mismatch and
+nvc_trip_deep, which CI's run judges at tt alone (signoff/pending, mismatch_corners), give their
+worst over every corner from `signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot`
+at commit b4a25ee (their blocks are unchanged since; the vmd and nvc decks have since gained
+prints and two zero-volt probes for the model, and were not rerun at those corners). For every
+other row, CI's run of commit ea7c9c6 (2026-12-24) gave the same worst figure at the same place,
+to four digits. The zcd statistic is mean +- 3 sample standard deviations of error_ns, as
+signoff prints it; the per-corner table below comes from the same samples' post.log files.
 
 View "schematic, core extracted": the cells' schematics (estimated wire loads, junction areas
 on every device) with the drawn core's extracted netlist (C only) in place of its schematic;
@@ -87,7 +88,7 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | pwr_idle_store | blk_pwr | the store's IDLE current into the power stage (R12) | <= 10 nA | 3.897 nA | ff_hot vstore=3.0 | 6.103 nA | schematic |
 | vddl_lock_rise | blk_vddl | VDDL at which the lockout releases (R15) | <= 0.98 V | 0.9229 V | ss_cold | 0.05709 V | schematic |
 | vddl_lock_fall_margin | blk_vddl | falling threshold over a released shifter's follow level | >= 0.03 V | 0.06376 V | ss_cold | 0.03376 V | schematic |
-| vddl_lock_hysteresis | blk_vddl | lockout hysteresis | >= 40 mV | 77.92 mV | ff_hot | 37.92 mV | schematic |
+| vddl_lock_hysteresis | blk_vddl | lockout threshold gap on 0.1 V/ms ramps (includes the comparator's delay) | >= 40 mV | 77.92 mV | ff_hot | 37.92 mV | schematic |
 | vddl_lock_dropout | blk_vddl | VDDL lost to every shifter locked | <= 100 us | 50.41 us | ss_cold | 49.59 us | schematic |
 | vddl_lock_deadstart | blk_vddl | LOCK / VCHIP from a dead VCHIP | >= 0.9 | 0.9999 | ff_hot | 0.09989 | schematic |
 | vddl_lock_parked | blk_vddl | VHI shifter parked low while locked (share of VHI) | >= -0.05, <= 0.05 | 2.207e-06 | ff_hot | 0.05 | schematic |
@@ -104,7 +105,7 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | vddl_late_sw1 | vddl_late | SW1P/SW1N current | <= 1 uA | 0.001802 uA | ff_hot | 0.9982 uA | schematic, core extracted |
 | vddl_late_sw2 | vddl_late | SW2 current | <= 1 uA | 0.007953 uA | ff_hot | 0.992 uA | schematic, core extracted |
 | vddl_late_sw3 | vddl_late | SW3 current | <= 1 uA | 0.009425 uA | ff_hot | 0.9906 uA | schematic, core extracted |
-| vddl_late_armed | vddl_late | ARMED after VDDL's late rise | <= 500 us | 75.75 us | ss_cold | 424.3 us | schematic, core extracted |
+| vddl_late_armed | vddl_late | ARMED after VDDL's late rise (the sequencer model counts CLK while VDDL is absent; on the chip the count starts with VDDL, so it arms later) | <= 500 us | 75.75 us | ss_cold | 424.3 us | schematic, core extracted |
 | vddl_late_locked | vddl_late | LOCK / VCHIP after VDDL is lost | >= 0.9 | 1 | tt | 0.1 | schematic, core extracted |
 | pkd_range | pkd | PEAK below each VREC peak, peaks 0.1-3.0 V at VCHIP's corner (R13) | <= 25 mV | 24.19 mV | ff_hot | 0.81 mV | schematic, core extracted |
 | pkd_early | pkd | PEAKs before a peak | <= 0 | 0 | tt | 0 | schematic, core extracted |
@@ -149,56 +150,69 @@ standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 | tt | 3.0 V | 20 | 22.5 | 17.8 | -31.0 | 76.1 |
 
 Stretch rows are met; logic_leakage is reported only. Every row is met; what is not built or
-not met otherwise (the CPU budget, the mismatch rows at every corner in CI, two datasheet
-items) stands in signoff/pending, which `make test` prints. The model's parameters, its curves
-and the charging record: docs/datasheet.md.
+not met otherwise (the CPU budget, the mismatch rows at every corner in CI, one datasheet
+item, the shifters' lockout fight, the findings R22-R26 of the review of the corners, the
+drawn core and the model) stands in signoff/pending, which `make test` prints. The model's
+parameters, its curves and the charging record: docs/datasheet.md.
 
 ### Run cost
 
-CPU time of each bench in CI's run of commit 29ea914 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores, 2026-12-23 18:56-20:53 UTC, 117 minutes in all), from the ngspice runs' own "Total
-analysis time" (`python3 scripts/cputime.py FOLDER` over copies of the run logs of that run's
-build/signoff/vmsece/spec and build/signoff/core/spec; the model bench's one operating-point run
-of the Verilog-A model printed no time and is left out); a run's range and the bench's total:
+CPU time of each bench in CI's run of commit ea7c9c6 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores, 2026-12-24 08:04-10:40 UTC, 155 minutes in all), from the ngspice runs' own "Total
+analysis time" (`python3 scripts/cputime.py FOLDER` over copies of that run's
+build/signoff/vmsece/spec and build/signoff/core/spec; the model bench's operating-point runs
+of the Verilog-A model print no time and count as 0 s); a run's range and the bench's total:
 
 | bench | runs | CPU a run (s) | total (CPU-min) |
 |---|---|---|---|
-| core/core_zcd | 6 | 16-19 | 1.7 |
-| vmsece/blk_pwr | 6 | 17-23 | 2.0 |
-| vmsece/blk_vddl | 3 | 10-12 | 0.6 |
-| vmsece/blk_vhi | 6 | 3-7 | 0.5 |
-| vmsece/deadstart | 3 | 15-21 | 0.9 |
-| vmsece/growup | 3 | 600-680 | 32.6 |
-| vmsece/halfcycle | 7 | 511-605 | 63.3 |
-| vmsece/lopen | 3 | 217-244 | 11.5 |
-| vmsece/model | 21 | 5-546 | 31.0 |
-| vmsece/nvc | 29 | 8-10 | 4.3 |
-| vmsece/pd | 3 | 617-713 | 33.2 |
-| vmsece/pdrel | 3 | 616-675 | 32.7 |
-| vmsece/pkd | 3 | 37-39 | 1.9 |
-| vmsece/protect | 3 | 808-922 | 42.8 |
-| vmsece/refloop | 3 | 3-3 | 0.2 |
-| vmsece/sece | 3 | 491-553 | 26.2 |
-| vmsece/secehi | 3 | 466-541 | 25.6 |
-| vmsece/vddl_late | 3 | 146-171 | 7.8 |
-| vmsece/vmd | 23 | 9-12 | 4.0 |
-| vmsece/vmsece | 3 | 683-754 | 36.3 |
-| vmsece/wakeup | 3 | 220-282 | 12.6 |
-| vmsece/zcd | 120 | 136-264 | 370.5 |
-| all | 260 | | 742.1 |
+| core/core_zcd | 6 | 44-52 | 4.9 |
+| vmsece/blk_pwr | 6 | 29-38 | 3.3 |
+| vmsece/blk_vddl | 3 | 17-19 | 0.9 |
+| vmsece/blk_vhi | 6 | 5-10 | 0.8 |
+| vmsece/deadstart | 3 | 24-30 | 1.3 |
+| vmsece/growup | 3 | 975-1072 | 51.5 |
+| vmsece/halfcycle | 7 | 825-947 | 104.8 |
+| vmsece/lopen | 3 | 354-400 | 18.7 |
+| vmsece/model | 24 | 0-878 | 49.8 |
+| vmsece/modelpar | 18 | 6-65 | 7.6 |
+| vmsece/nvc | 29 | 12-22 | 6.6 |
+| vmsece/pd | 3 | 933-1067 | 50.3 |
+| vmsece/pdrel | 3 | 985-1090 | 51.9 |
+| vmsece/pkd | 3 | 58-67 | 3.1 |
+| vmsece/protect | 3 | 1507-1724 | 82.3 |
+| vmsece/refloop | 3 | 5-6 | 0.3 |
+| vmsece/sece | 3 | 1061-1210 | 57.2 |
+| vmsece/secehi | 3 | 739-844 | 39.6 |
+| vmsece/vddl_late | 3 | 208-224 | 10.9 |
+| vmsece/vmd | 23 | 14-18 | 6.0 |
+| vmsece/vmsece | 3 | 1444-1588 | 75.6 |
+| vmsece/wakeup | 3 | 372-422 | 19.8 |
+| vmsece/zcd | 120 | 224-309 | 520.3 |
+| all | 281 | | 1167.3 |
 
 That run ended `SIGNOFF PASS` for signoff/core.toml and for signoff/vmsece.toml, with every row
-met and the three planted faults of vmsece.toml caught. The table counts the ngspice runs of
-the rows alone; the faults' reruns (21.7 minutes of that run's time, the model bench at three
-corners among them), the logic and flow benches and the builds are not in it. The machine ran
-slower that day than in the run of 65dc883 (81 minutes): halfcycle, whose deck and settings
-did not change, took 511-605 CPU-s a run against 365-426. The zcd row, now with reltol 1e-3 in
-its deck, took 370.5 CPU-minutes against 354.0 with 2e-4 in the run of 65dc883. The fault sw2_dropped_zero has since
-moved from the bench model to the bench modelpar (the parameter runs alone), which cuts its
-rerun from three whole-circuit runs to three block sets. The 742 CPU-minutes are about five
-times the plan's 150, and on a 2-core machine they would take over 6 hours, past CI's 2. The
-budget is open in signoff/pending (cpu_budget), with the attempts in docs/failures.md. The
-zcd row is half of it.
+met and the three planted faults of vmsece.toml caught in 327 s (the fault sw2_dropped_zero now
+reruns the bench modelpar, where the run of 29ea914 spent 21.7 minutes rerunning the bench
+model). The table counts the ngspice runs of the rows alone; the faults' reruns, the logic and
+flow benches and the builds are not in it. The same decks cost 1.4 to 2.9 times what they cost
+in CI's run of 29ea914 the day before (742.1 CPU-minutes, 117 minutes), most of them 1.5 to 1.7
+times (halfcycle 825-947 CPU-s a run against 511-605), although no deck's circuit or analysis
+changed between the two runs. The 1167 CPU-minutes are almost five times the plan's 240, and the
+run took 155 minutes, past CI's 2 hours. The budget is open in signoff/pending (cpu_budget),
+with the attempts in docs/failures.md. The zcd row is 45 % of it. Since that run the seven
+harvest decks ease the solver's settings inside the extractions (benches/harvest_control.inc;
+the same settings stopped zcd samples, so that deck keeps the fixture's), and the pd bench
+runs the logic's stdcell transistors apart from the macro (measure/pd_bench.py). In CI's run
+of 79d15f6 (stopped after 51 min, once two zcd samples had stopped under the looser settings;
+that deck has since gone back to the fixture's) a run took 741-833 CPU-s for sece, 1086-1209 for vmsece, 1281-1341 for
+protect and 705-814 for halfcycle at VSTORE 1.8 and 3.0 V, against 1061-1210, 1444-1588,
+1507-1724 and 825-947 above; pd at tt took 352 + 19 CPU-s in `signoff sim` against 1057 in
+CI's run of 4ae1902 (docs/failures.md, attempt 7). The harvest runs that CI's run did not
+reach ran under `signoff sim` (growup, pdrel, secehi and the model bench at every corner,
+halfcycle at Voc 0.4 V, pd at ss_cold and ff_hot), every one to its end with its rows met.
+Across those runs every worst figure of the results table stayed the same to four digits
+but two: energy_voc0p4_stretch 71.99 % (71.98 above) and model_agreement 5.657 % at ff_hot
+(5.663 above). No whole CI run of these decks has ended.
 
 ### The main curves
 

@@ -194,6 +194,22 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   blk_vhi, with VCHIP at 0 and VREC charged to the store, VHI is within 2 uV of the store 18 us
   after the store is up, at every corner and crossing. vddl_late has not been run since.
 
+- **The shifters' input clamps fight the logic's output buffers while LOCK is high (not
+  mended).** XMC0 and XMC1 of lsup pull a shifter's input (or its inverse) to VSS while LOCK is
+  high; a logic output that is high then sits at about 0.50 V between its buf_1 and the clamp.
+  In a zcd sample at ss_cold (run by hand on 2026-12-24, mismatch sample 8, the deck's solver
+  settings) REFEN sat at 0.503 V from RSTN's release at 20 us until LOCK fell at 29.95 us, and
+  VDDL delivered 77 to 113 uA over that window against 0.4 uA before RSTN's release. The same
+  fight holds for as long as VDDL sits under the lockout's release with RSTN high. Fix tried:
+  LOCK0B and LOCK1B open the pull-down leg that would fight the locked latch (an NMOS in series
+  with XMN1 and with XMN2), and the input is left to its buffer. The same sample then held
+  REFEN at 1.080 V and drew 58 nA from VDDL at 21 us and 0.3 nA at 25 us, and blk_vddl moved
+  by at most 5.3 mV at every corner (fall_margin_v 63.8 to 58.5 mV at ss_cold, limit 30 mV).
+  In CI's run of that commit (4ae1902) the zcd sample 13 at tt, VSTORE 3.0 V, then stopped
+  with "timestep too small, cause unrecorded" at 666.9 us, as the inductor current reached
+  its zero at EXT2's end (the window where ZC fires). The fix was withdrawn until that window
+  is mended; signoff/pending holds the fault.
+
 ### sequencer and its loop with the NVC
 - **Only one extraction, then the harvest stopped (whole circuit).** NRST went low at EXT2's
   start, releasing the old low terminal's NVC switch while SW1 (slowed for the SW1/SW3
@@ -253,8 +269,8 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
   +299.07/+0.109 ns fast; `make logic-test`: 0 failures, 0 unknown outputs.
 
 ## Benches and measurements
-- **The sign-off run costs ~3x its CPU budget** (review R18: 150 CPU-minutes for this issue's
-  runs). Measured on one zcd sample at tt, alone on the machine (137 s, 13.2 k time points): 25 %
+- **The sign-off run costs ~3x its CPU budget** (review R18, when the budget was 150
+  CPU-minutes). Measured on one zcd sample at tt, alone on the machine (137 s, 13.2 k time points): 25 %
   in the 10 us supply ramp, 25 % in the wake-up, 40 % in the extraction's three bursts. In the
   bursts the steps fall to 1-5 ps for 20-30 ns while the shifters' latch nodes and the drivers'
   stages switch one after the other; a shifter and driver edge costs ~290 points with the
@@ -309,6 +325,98 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      (1.47-5.47 ms) and vmsece at ff_hot (5.64 ms) with "timestep too small, cause
      unrecorded", and sece and halfcycle took about as long as with 2e-4 (384-445 s and
      371-433 s a run). Taken: reltol 1e-3 in the zcd deck alone; the 8 ms benches keep 2e-4.
+  6. (2026-12-24, review R21) The solver settings once more, on the zcd sample at tt (VSTORE
+     1.8 V, no mismatch), counted in Newton iterations because this machine's speed moved about
+     2x between days (the deck's own settings took 216-266 CPU-s against 120 on 2026-12-23):
+     the deck's settings 7,383 points and 31,057 iterations; xtrtol 2 5,873 and 25,113; xtrtol
+     3 5,096 and 22,274; chgtol 1e-15 5,266 and 23,369; xtrtol 2 with chgtol 1e-15 4,087 and
+     19,142 (-38 %); KLU 7,383 and 30,783 (no gain). xtrtol 7 alone stopped at 7.04 us, and
+     ngspice's normal tolerances (reltol 1e-3, abstol 1e-12, chgtol 1e-14, xtrtol 7) stopped at
+     2.7-3.5 us in the supply ramp (VP and VN rising together), with gear or trap and with or
+     without cshunt; with every node saved the same deck ran on to 460.9 us and stopped where
+     the bench's Cp charge takes VN below VSS (the NVC comparator's CP falling 1 V/us into its
+     long inverter). xtrtol 2 with chgtol 1e-15 on the ss_cold samples (`signoff sim ... zcd
+     --corner ss_cold`): 20 of the first 21 to end stopped with "timestep too small, cause
+     unrecorded", 7 at 7.49-7.53 us (vhi's comparator output OUT at 0.75 V, its inverter's
+     output rising through the latch's threshold), 9 at 26.4-32.8 us (uvlo's sense node XC
+     falling 0.1 V/us just before LOCK falls) and 4 at 459.6-462.4 us (the NVC comparator);
+     protect and vmsece at tt stopped at 5.47 and 5.64 ms (the VM diode's turn-on, below).
+     Dropped. Probes on the failing
+     samples, none of them kept: itl4 100 and gmin 1e-9 left every stop at the same time to six
+     digits; a Schmitt trigger for vhi's first inverter moved the stop of 3 of 7 samples to
+     7.78-7.82 us; rshunt 1e12, trap, 10 fF on vhi's H or a 4x hysteresis sink each cleared one
+     sample's vhi stop (rshunt then stopped one at 41.3 us); without lsup's input clamps (the
+     note on them above) 3 of 5 uvlo-window samples passed 40 us and 2 stopped at the same time
+     as before; a step cap of 0.5 or 1 us cleared the uvlo-window stop of samples 8 and 15, not
+     of sample 12 nor any vhi-window stop; maxord 1 cleared sample 8; cshunt 1e-14 (10 fF on
+     every node, device nodes included) carried samples 8, 12 and 19 past 45 us and cshunt
+     2e-15 two of them, while 2 or 5 fF on every net of the cells (not the devices' own nodes)
+     left two of three stopping at 31.6-33.8 us. chgtol 1e-15 with xtrtol 1 still stopped 3 of
+     6 such samples (28.3-31.5 us).
+     What this shows is R21's finding: the stops sit where a nA node drives a gate through its
+     threshold (vhi's OUT, uvlo's XC, the NVC's CP) or a logic net is held at mid-level, and no
+     solver setting tried clears them. The mends at those nodes are not built. Read on the
+     failing samples afterwards: at vhi's stop the bias has not started (PG 50 mV under VHI, NG
+     0.57-0.66 V, every sink at pA), NA was lifted above VCHIP while the store charged, so OUT
+     floats near 0.9 V and drifts through the inverter's threshold; holding OUT at VSTORE until
+     the start-up node S rises carried all 7 samples past 20 us but only moved the flip to about
+     15.5 us, with VHI up to 0.8 V under VCHIP in between, so it was not kept, and a faster
+     kick (XK1, XK2 at 10 um) still stopped two of three samples at 8.8-9.4 us. At the NVC's
+     stop (sample 14, 459.6 us) CP is still at 2.65 V with TRIP at 0; a copy with one drain
+     area changed by 1 % ran on, because its latch set inside a single 0.21 us step with no set
+     input (at VN -31 mV against the ~-55 mV trip). So with long steps a latch with fF on its
+     nodes can change state within one Newton solve, and a run that finishes under the looser
+     settings can still be wrong; gated pull-downs on CP moved the stops into the quiet supply
+     ramp (7.5-33.6 us). At the VM diode's turn-on, where protect and vmsece at tt stopped,
+     the slow node is Z: after X2 falls in 0.3 us only ZP's 3 nA lifts Z, which crawls through
+     the next threshold for about 4 us before the flip's own feedback starts. A first cut, a
+     6 fF capacitor from X2 into a small diode mirrored 4.4 times into Z, flips Z with X2's edge
+     and carried both runs past their stops (to 5.65 and 5.80 ms, VMON up at a VP - VSTORE of
+     44.9 and 40.9 mV), with the vmd rows met at every corner where they are judged; it has not
+     been through the whole sign-off and is not in the cell. The clock: run
+     on from ARMED to the extraction (nclk 1e6 against 14), the sample made 249 more points and
+     576 more iterations in 6.7 periods, about 86 iterations a period, so CLK costs about
+     21,000 iterations of a 7.45 ms run where it keeps running (vmsece, protect, growup).
+  7. (2026-12-24, evening) Looser settings only where they ran, and the logic's current from a
+     run of its own. Where one zcd sample at tt spends its points (CI's run of 4ae1902, 7,468
+     points): 1,230 in the supply ramp, ~2,400 in the wake-up (RSTN's release, CMPEN, PARK,
+     ARMED, each a burst of 250-1,000), 670 where the bench charges Cp, and 3,072 in the
+     extraction's three bursts (PEAK and ZEN to SW3 on, the EXT1-EXT2 hand-over, EXT2's end),
+     at steps of 1-20 ps. Counted in Newton iterations on that sample (31,194 with the deck's
+     settings): 2 fF on every net of every cell but the core, +7 %; chgtol 1e-15 with xtrtol 2
+     from ZEN's rise to the run's end, -15 % (error_ns -76.39 against -75.92 ns); chgtol 1e-14
+     with xtrtol 3 there stopped in EXT2. chgtol 1e-15 with xtrtol 2 from 40 to 440 us and from
+     ZEN's rise on cut 20-23 % on five samples over the corners (error_ns within 0.83 ns). On
+     the 40 ss_cold samples (`signoff sim ... zcd --corner ss_cold`, 25 of them ended): sample
+     9 of VSTORE 1.8 V stopped at 40.008 us, just after the switch (its uvlo release is late), and
+     two stopped in the 5 us after ZEN's fall (1.8 V sample 20 at 727.9 us, 3.0 V sample 4 at
+     703.4 us), where the burst after EXT2's end lies; the other 22 met with error_ns within
+     1.2 ns of CI's run. With the looser settings from 80 to 440 us and from ZEN's rise to its
+     fall, those three ran to the end (error_ns within 1.3 ns of CI's run of 4ae1902), but in
+     CI's run of d1de152 (stopped after 36 min, to start again) tt VSTORE 1.8 V sample 5 stopped
+     at 641.4 us with ZEN high, where 14 other tt samples ran (error_ns within 1 ns, 199-242
+     CPU-s against 224-309 in CI's run of ea7c9c6). With the looser settings from 80 to 440 us
+     alone, CI's run of 79d15f6 (stopped after 51 min) had tt VSTORE 3.0 V samples 13 and 14
+     stop at 401.1 and 365.5 us, in the wake-up's steps (PARK's release, ARMED). The zcd deck
+     keeps the fixture's settings throughout. Taken into the seven 7.45-8.45 ms harvest
+     benches, through one shared .control section (benches/harvest_control.inc): the looser
+     settings while ZEN is high, over a third of their points (sece at tt: 10.5 k of 28.2 k).
+     Run before that choice, with the window held on to 1 us after ZEN's fall (`signoff sim`,
+     8-9 runs on the machine): sece at tt 22.1 k points and 728 CPU-s, P_STORE 13.190 uW
+     against 13.190 in CI's run of 4ae1902; vmsece at ss_cold 1099 CPU-s, gain 2.997 as in the
+     README; protect at tt 1240 CPU-s, peak |V_P - V_N| 3.072 V; none stopped. The windows as
+     taken (ending at ZEN's fall) were not run on their own before CI; in CI's run of d1de152
+     sece, vmsece (every corner), protect and halfcycle (tt, and protect at ss_cold) ended with
+     no stop in 729-1319 CPU-s, against 825-1724 in CI's run of ea7c9c6. The other harvest
+     runs (growup, pdrel, secehi and the model bench's sece run at every corner, halfcycle at
+     Voc 0.4 V) ran under `signoff sim`, 15 runs on 8 cores, each to its end with its rows met;
+     pd at ss_cold and ff_hot gave ichip_na and ilogic_na within 0.01 % of CI's run of 4ae1902.
+     The pd bench ran the sequencer's stdcell transistors beside the macro through its 3.05 ms,
+     a point ~3.5 times as costly; the logic now runs alone in the same state on the same supply
+     (benches/pd_logic.sp, 19 CPU-s) and measure/pd_bench.py adds the two VDDL currents: at tt
+     352 + 19 CPU-s against 1057 in CI's run of 4ae1902, with ichip_na 5.316 and ilogic_na 14.08
+     nA, the same to four digits. These are bench settings round the slow nodes, not their
+     mends (R21 asks for those), and the cost stays open in signoff/pending.
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
   with "timestep too small" in EXT2 at 0.652 ms and 0.604 ms, at SWR's internal source node and

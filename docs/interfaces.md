@@ -30,7 +30,7 @@ buffer (transistors, on VDDL) and an lsup level shifter.
 | core | VREC LXA VDDL VCHIP VSS IREF PKRST ZEN CMPEN PEAK ZC BIASOK IBN IBV | three subcircuits core_pkd, core_zcd, core_bias in one file and a wrapper core. IREF: ref sinks the reference current from it (IREF is a diode-connected sg13_hv_pmos to VCHIP in core_bias). PKRST, ZEN, CMPEN: VCHIP-level inputs. CMPEN high biases pkd and the bias mirrors (low: zero current). PKRST high clamps the track capacitor and VREC to VSS. ZEN high biases the zcd's output branches (the zcd's current is drawn only while ZEN is high); ZC = 0 while ZEN is low. PEAK, ZC, BIASOK: VDDL-level outputs. PEAK high when VREC has turned down by about 25 mV from the held maximum, and only after the held value has passed about 100 mV. ZC high while LXA is above the trip point (a few mV below VSS, a designed offset that cancels the loop's mean delay), low below it. BIASOK high once the mirrored reference current flows. IBN: core sinks the nvc bias from it. IBV: core sources the vmdiode bias into it. |
 | ref | VCHIP VSS PDH IREF | nanoamp beta multiplier with start-up kick; PDH is a VCHIP-level input, high = power-down with zero current; starts from a dead VCHIP. IREF sinks about 20 nA from core's diode-connected PMOS. |
 | vhi | VCHIP VSTORE VREC VHI VSS | highest-rail selector. A comparator with about 20 mV of hysteresis closes a switch from VCHIP or from VSTORE to VHI, so VHI is the higher of the two even when they are closer than a threshold. VREC reaches VHI through series PMOS only when it is a threshold above both, and it stays at most the VM diode's drop above VSTORE otherwise. Its own nA bias starts with VHI and draws 1.5-5 nA in all. The hold capacitor (34 pF to VSS) is at least 10 x the gate charge it serves. |
-| uvlo | VDDL VCHIP VSS LOCK LOCKB | VDDL under-voltage lockout on VCHIP (the VDDL-good detector). LOCK (VCHIP-level) is high and LOCKB low while VDDL is below the threshold, from a dead VCHIP on; LOCKB is also low while VCHIP itself is down. Its own nA reference (no resistor) biases a comparator whose threshold follows the hv NMOS threshold, as the shifters' pull-downs do: the falling threshold stays above the VDDL at which a released shifter follows its input, the rising one below VDDL's lowest level, with about 80 mV of hysteresis. Supply current 3 to 5.4 nA from VCHIP with VDDL up or absent. |
+| uvlo | VDDL VCHIP VSS LOCK LOCKB | VDDL under-voltage lockout on VCHIP (the VDDL-good detector). LOCK (VCHIP-level) is high and LOCKB low while VDDL is below the threshold, from a dead VCHIP on; LOCKB is also low while VCHIP itself is down. Its own nA reference (no resistor) biases a comparator whose threshold follows the hv NMOS threshold, as the shifters' pull-downs do: the falling threshold stays above the VDDL at which a released shifter follows its input, the rising one below VDDL's lowest level, with its thresholds about 80 mV apart on 0.1 V/ms VDDL ramps; that gap includes the comparator's delay, so the static hysteresis is smaller. Supply current 3 to 5.4 nA from VCHIP with VDDL up or absent. |
 | lsup | IN VDDL VH VSS OUT OUTB LOCK0 LOCK1 LOCK0B LOCK1B | VDDL-level IN to 0/VH; no static current; defined under PD. LOCK0 high with LOCK0B low forces OUT low, LOCK1 high with LOCK1B low forces OUT high, whatever IN and VDDL do (IN or the inner inverted input is pulled to VSS). LOCK0, LOCK1 are VCHIP-level; LOCK0B, LOCK1B swing 0/VCHIP and their PMOS sit on VH, so a shifter on VHI stays parked while VCHIP is down. An unused pair is tied off (LOCKx to VSS, LOCKxB to VH). |
 | drvn, drvp | IN VH VSS OUT | tapered drivers for the power switches' gates. |
 | drvr | IN LXB VH VSS OUT | SWR's gate driver, IN high = SWR on (OUT low). The pull-up lets go as IN rises, and OUT is pulled down as soon as LXB passes an NMOS threshold (SW2 has let go), or ~20 ns after IN rises in any case. OUT returns to VH within 2-3 ns of IN falling. LXB carries 0.2 pF of sense gate. |
