@@ -417,6 +417,30 @@ Each entry: what failed, its cause, and the fix. Views are the schematic unless 
      352 + 19 CPU-s against 1057 in CI's run of 4ae1902, with ichip_na 5.316 and ilogic_na 14.08
      nA, the same to four digits. These are bench settings round the slow nodes, not their
      mends (R21 asks for those), and the cost stays open in signoff/pending.
+  8. (2026-12-25) Where a zcd sample's time goes, and XSPICE's truncation factor alone. The
+     sample at tt, VSTORE 1.8 V, no mismatch, alone on the machine: 134.5 CPU-s; run to the
+     extraction with `rusage`, 82 % of the analysis time is the devices' load (about 700 PSP
+     devices, 28 of them the drawn core's dummies) and 3 iterations a point, 27 % of the steps
+     rejected. Per 20 us: 22 s in the first 20 us (the supply ramp and the store's precharge),
+     then 6 s; about 35 s in the wake-up's steps (CMPEN at 130 us, PARK at 374 us, NRST at
+     404 us, PKRST at 461 us), each a cascade of stdcell buffer, shifter and the gates it drives
+     at 5-20 ps steps; about 64 s from PEAK to the run's end. xtrtol 3 alone (chgtol and abstol
+     kept) took that sample to its end in 99 CPU-s, error_ns -36.42 against -35.85 ns, but on the
+     ss_cold samples (`signoff sim ... zcd --corner ss_cold` with the setting in the deck,
+     stopped once the pattern showed) 31 of the 36 that ended stopped with "timestep too small,
+     cause unrecorded": 28 at 25.5-32.8 us, as uvlo's XC falls towards its first inverter's
+     threshold after steps of up to 4.6 us, and at 462.2, 647.8 and 721.3 us; 4 met and one
+     ended with no extraction. A probe, not
+     kept: 5 fF from uvlo's A back to XC (XCX cut to 9 fF, so that XC's load stayed the same),
+     which makes the comparator regenerate once Y starts to switch; blk_vddl met every row at
+     tt, ss_cold and ff_hot with figures within 0.5 mV and 0.5 us of the README's, and the
+     sample that stopped at 31.26 us ran on past 60 us, but of the 24 ss_cold samples that ended
+     15 still stopped at 27.1-33.9 us, before XC reached the threshold (XC 1.07 V, Y 34 mV,
+     after a 4.6 us step), 4 later (462.5, 664.9, 703.5 and 761.0 us) and 5 met. With xtrtol 1 the
+     same sample passes that window with REFEN held at 0.52 V between its buffer and the
+     shifter's input clamp (the lockout fight, signoff/pending). Moving the store's precharge
+     after the supply ramp (10-15 us, or 10-60 us at a tenth of the current) saved 6 % of the
+     iterations to 40 us; not kept. The zcd deck keeps the fixture's settings.
 - **Three zcd samples do not finish** (runs of 2026-12-23 on the drawn core, the same in
   `signoff sim` and in a whole `bash .ci/run`): at ff_hot, VSTORE 1.8 V, samples 13 and 19 stop
   with "timestep too small" in EXT2 at 0.652 ms and 0.604 ms, at SWR's internal source node and
