@@ -32,16 +32,15 @@ design failures met on the way: docs/failures.md.
 
 Every row of signoff/vmsece.toml (the specification's rows from its locked copy, then the
 project's own from the design review, doc/design_review.rst), with its worst figure, where it
-fell, its margin to the limit and the view. Every figure comes from CI's run of commit 29ea914
-(`bash .ci/run` on a clean clone, empty HOME, 2026-12-23, its
+fell, its margin to the limit and the view. Every figure comes from CI's run of commit 3bc4738
+(`bash .ci/run` on a clean clone, empty HOME, 2026-12-25, its
 build/signoff/vmsece/spec/values.csv), except three: vmdiode_mismatch, nvc_mismatch and
 nvc_trip_deep, which CI's run judges at tt alone (signoff/pending, mismatch_corners), give their
 worst over every corner from `signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot`
 at commit b4a25ee (their blocks are unchanged since; the vmd and nvc decks have since gained
-prints and two zero-volt probes for the model, and were not rerun at those corners). For every
-other row, CI's run of commit ea7c9c6 (2026-12-24) gave the same worst figure at the same place,
-to four digits. The zcd statistic is mean +- 3 sample standard deviations of error_ns, as
-signoff prints it; the per-corner table below comes from the same samples' post.log files.
+prints and two zero-volt probes for the model, and were not rerun at those corners). The zcd
+statistic is mean +- 3 sample standard deviations of error_ns, as signoff prints it; the
+per-corner table below comes from the same samples' post.log files.
 
 View "schematic, core extracted": the cells' schematics (estimated wire loads, junction areas
 on every device) with the drawn core's extracted netlist (C only) in place of its schematic;
@@ -57,7 +56,7 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | pstore_voc1_stretch | sece | the same, stretch (2.5 x P_FAR), tt | >= 11.25 uW | 13.19 uW | tt | 1.939 uW | schematic, core extracted |
 | vp_peak_voc3 | protect | peak abs(V_P - V_N), Voc 3.0 V, VSTORE 3.0 V, two periods from a SECE start | <= 3.3 V | 3.087 V | ss_cold | 0.2134 V | schematic, core extracted |
 | energy_voc0p6 | halfcycle | energy to the store a half cycle / 2 Cp Voc^2, Voc 0.6 V, VSTORE 1.8 and 3.0 V | >= 35 % | 72.28 % | ff_hot vstore=1.8 | 37.28 % | schematic, core extracted |
-| energy_voc0p4_stretch | halfcycle | the same at Voc 0.4 V, stretch, tt | >= 15 % | 71.98 % | tt voc=0.4 | 56.98 % | schematic, core extracted |
+| energy_voc0p4_stretch | halfcycle | the same at Voc 0.4 V, stretch, tt | >= 15 % | 71.99 % | tt voc=0.4 | 56.99 % | schematic, core extracted |
 | zcd_flyback_end | zcd | flyback end minus inductor-current zero, mean +- 3 sigma of 20 samples, VSTORE 1.8 and 3.0 V | >= -200, <= 200 ns | -127.7 ns | ff_hot vstore=1.8, 3sigma of 20 samples | 72.34 ns | schematic, core extracted |
 | ichip_voc1 | sece | mean VCHIP current, Voc 1.0 V, tt | <= 1 uA | 0.336 uA | tt | 0.664 uA | schematic, core extracted |
 | ipd | pd | VCHIP current in power-down | <= 100 nA | 26.8 nA | ff_hot | 73.2 nA | schematic, core extracted |
@@ -66,7 +65,7 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | armed | wakeup | first extraction armed after PD release | <= 500 us | 395.9 us | ss_cold | 104.1 us | schematic, core extracted |
 | ref_deadstart | deadstart | reference from a dead VCHIP | <= 500 us | 10.34 us | ss_cold | 489.7 us | schematic, core extracted |
 | ref_loop | refloop | DC gain of the reference's positive loop | <= 0.8 | 0.4308 | ff_hot | 0.3693 | schematic |
-| model_agreement | model | abs(P_STORE model - whole circuit) / whole circuit, Voc 1.0 V, VSTORE 2.5 V | <= 10 % | 5.663 % | ff_hot | 4.337 % | model against schematic, core extracted |
+| model_agreement | model | abs(P_STORE model - whole circuit) / whole circuit, Voc 1.0 V, VSTORE 2.5 V | <= 10 % | 5.657 % | ff_hot | 4.343 % | model against schematic, core extracted |
 | model_transfer | modelpar | the model's transfer efficiency from blk_pwr (planted fault sw2_dropped_zero; bench model in the run of 29ea914) | >= 64 % | 76.08 % | ss_cold | 12.08 % | schematic |
 | logic_bench | logic | self-checking logic bench failures (RTL and netlist) | <= 0 | 0 | tt | 0 | RTL, netlist |
 | logic_reset | logic | unknown outputs after reset with CLK stopped | <= 0 | 0 | tt | 0 | RTL, netlist |
@@ -137,7 +136,8 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | vhi_static | blk_vhi | vhi's own current | <= 10 nA | 4.392 nA | ff_hot vstore=3.0 | 5.608 nA | schematic |
 
 The zcd row per corner and VSTORE end (error_ns over the 20 samples of each, CI's run of
-29ea914, whose zcd deck sets reltol 1e-3; the run of 65dc883 with 2e-4 is within 0.5 ns: mean,
+3bc4738, the same to 0.1 ns as CI's run of 29ea914; the deck sets reltol 1e-3, and the run of
+65dc883 with 2e-4 is within 0.5 ns: mean,
 standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 
 | corner | VSTORE | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
@@ -157,62 +157,52 @@ parameters, its curves and the charging record: docs/datasheet.md.
 
 ### Run cost
 
-CPU time of each bench in CI's run of commit ea7c9c6 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores, 2026-12-24 08:04-10:40 UTC, 155 minutes in all), from the ngspice runs' own "Total
-analysis time" (`python3 scripts/cputime.py FOLDER` over copies of that run's
-build/signoff/vmsece/spec and build/signoff/core/spec; the model bench's operating-point runs
-of the Verilog-A model print no time and count as 0 s); a run's range and the bench's total:
+CPU time of each bench in CI's run of commit 3bc4738 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores, 2026-12-25 04:33-05:55 UTC, 82 minutes in all, 78.5 of them in the rows of
+signoff/vmsece.toml), from the ngspice runs' own "Total analysis time" (`python3
+scripts/cputime.py FOLDER` over copies of that run's build/signoff/vmsece/spec and
+build/signoff/core/spec; the model bench's operating-point runs of the Verilog-A model print no
+time and count as 0 s; pd counts its two decks, the macro's and the logic's, as two runs); a
+run's range and the bench's total:
 
 | bench | runs | CPU a run (s) | total (CPU-min) |
 |---|---|---|---|
-| core/core_zcd | 6 | 44-52 | 4.9 |
-| vmsece/blk_pwr | 6 | 29-38 | 3.3 |
-| vmsece/blk_vddl | 3 | 17-19 | 0.9 |
-| vmsece/blk_vhi | 6 | 5-10 | 0.8 |
-| vmsece/deadstart | 3 | 24-30 | 1.3 |
-| vmsece/growup | 3 | 975-1072 | 51.5 |
-| vmsece/halfcycle | 7 | 825-947 | 104.8 |
-| vmsece/lopen | 3 | 354-400 | 18.7 |
-| vmsece/model | 24 | 0-878 | 49.8 |
-| vmsece/modelpar | 18 | 6-65 | 7.6 |
-| vmsece/nvc | 29 | 12-22 | 6.6 |
-| vmsece/pd | 3 | 933-1067 | 50.3 |
-| vmsece/pdrel | 3 | 985-1090 | 51.9 |
-| vmsece/pkd | 3 | 58-67 | 3.1 |
-| vmsece/protect | 3 | 1507-1724 | 82.3 |
-| vmsece/refloop | 3 | 5-6 | 0.3 |
-| vmsece/sece | 3 | 1061-1210 | 57.2 |
-| vmsece/secehi | 3 | 739-844 | 39.6 |
-| vmsece/vddl_late | 3 | 208-224 | 10.9 |
-| vmsece/vmd | 23 | 14-18 | 6.0 |
-| vmsece/vmsece | 3 | 1444-1588 | 75.6 |
-| vmsece/wakeup | 3 | 372-422 | 19.8 |
-| vmsece/zcd | 120 | 224-309 | 520.3 |
-| all | 281 | | 1167.3 |
+| core/core_zcd | 6 | 17-27 | 2.1 |
+| vmsece/blk_pwr | 6 | 19-25 | 2.1 |
+| vmsece/blk_vddl | 3 | 10-14 | 0.6 |
+| vmsece/blk_vhi | 6 | 3-6 | 0.5 |
+| vmsece/deadstart | 3 | 15-16 | 0.8 |
+| vmsece/growup | 3 | 585-622 | 29.9 |
+| vmsece/halfcycle | 7 | 464-534 | 56.6 |
+| vmsece/lopen | 3 | 220-257 | 11.7 |
+| vmsece/model | 24 | 0-502 | 29.5 |
+| vmsece/modelpar | 18 | 4-37 | 4.4 |
+| vmsece/nvc | 29 | 7-11 | 4.2 |
+| vmsece/pd | 6 | 12-273 | 13.4 |
+| vmsece/pdrel | 3 | 527-634 | 28.6 |
+| vmsece/pkd | 3 | 32-36 | 1.7 |
+| vmsece/protect | 3 | 809-856 | 41.5 |
+| vmsece/refloop | 3 | 3-4 | 0.2 |
+| vmsece/sece | 3 | 479-516 | 25.2 |
+| vmsece/secehi | 3 | 355-414 | 19.6 |
+| vmsece/vddl_late | 3 | 118-133 | 6.2 |
+| vmsece/vmd | 23 | 8-10 | 3.4 |
+| vmsece/vmsece | 3 | 677-711 | 34.6 |
+| vmsece/wakeup | 3 | 220-247 | 11.6 |
+| vmsece/zcd | 120 | 114-176 | 285.3 |
+| all | 284 | | 613.6 |
 
 That run ended `SIGNOFF PASS` for signoff/core.toml and for signoff/vmsece.toml, with every row
-met and the three planted faults of vmsece.toml caught in 327 s (the fault sw2_dropped_zero now
-reruns the bench modelpar, where the run of 29ea914 spent 21.7 minutes rerunning the bench
-model). The table counts the ngspice runs of the rows alone; the faults' reruns, the logic and
-flow benches and the builds are not in it. The same decks cost 1.4 to 2.9 times what they cost
-in CI's run of 29ea914 the day before (742.1 CPU-minutes, 117 minutes), most of them 1.5 to 1.7
-times (halfcycle 825-947 CPU-s a run against 511-605), although no deck's circuit or analysis
-changed between the two runs. The 1167 CPU-minutes are almost five times the plan's 240, and the
-run took 155 minutes, past CI's 2 hours. The budget is open in signoff/pending (cpu_budget),
-with the attempts in docs/failures.md. The zcd row is 45 % of it. Since that run the seven
-harvest decks ease the solver's settings inside the extractions (benches/harvest_control.inc;
-the same settings stopped zcd samples, so that deck keeps the fixture's), and the pd bench
-runs the logic's stdcell transistors apart from the macro (measure/pd_bench.py). In CI's run
-of 79d15f6 (stopped after 51 min, once two zcd samples had stopped under the looser settings;
-that deck has since gone back to the fixture's) a run took 741-833 CPU-s for sece, 1086-1209 for vmsece, 1281-1341 for
-protect and 705-814 for halfcycle at VSTORE 1.8 and 3.0 V, against 1061-1210, 1444-1588,
-1507-1724 and 825-947 above; pd at tt took 352 + 19 CPU-s in `signoff sim` against 1057 in
-CI's run of 4ae1902 (docs/failures.md, attempt 7). The harvest runs that CI's run did not
-reach ran under `signoff sim` (growup, pdrel, secehi and the model bench at every corner,
-halfcycle at Voc 0.4 V, pd at ss_cold and ff_hot), every one to its end with its rows met.
-Across those runs every worst figure of the results table stayed the same to four digits
-but two: energy_voc0p4_stretch 71.99 % (71.98 above) and model_agreement 5.657 % at ff_hot
-(5.663 above). No whole CI run of these decks has ended.
+met and the three planted faults of vmsece.toml caught in 173 s. The clone lay outside the
+project's parent folder, so its lock check was not applicable there; `signoff lock` in the
+project gives LOCK PASS. The table counts the ngspice runs of the rows alone; the faults'
+reruns, the logic and flow benches and the builds are not in it. The 613.6 CPU-minutes are
+2.6 times the plan's 240 (signoff/pending, cpu_budget; the attempts are in docs/failures.md).
+The zcd row is 46 % of it. This machine's speed moves from day to day: in CI's runs of the
+same decks on the evening of 2026-12-24 each bench's range of CPU time a run lay 1.5 to 1.8
+times higher (sece 741-908 CPU-s against 479-516 here, vmsece 1086-1304 against 677-711, a
+zcd sample 203-289 against 114-176), and an earlier CI run of these decks ran past CI's 2
+hours, so whether a run ends within them depends on the day's speed.
 
 ### The main curves
 
