@@ -32,8 +32,8 @@ CL12 L12 0 2.5f
 CL13 L13 0 2.5f
 CL14 L14 0 2.5f
 CL15 L15 0 2.5f
-* the fixture's tolerances, as in the macro's run
-.option method=gear reltol=2e-4 abstol=1e-15 chgtol=1e-16 pivtol=1e-15
+* SOLVER (the fixture's, as in the macro's run)
+.include benches/harvest_solver.inc
 .tran 1u 3.05m 0 5u
 .control
 save time i(vddls)

@@ -233,9 +233,9 @@ def vddl_figures(tab, up=20e-6, quiet=0.5e-3, span=1e-6):
 
 def main(argv):
     modes = {"harvest": harvest_figures, "events": event_figures, "fault": fault_figures,
-             "zcd": zcd_figures, "wakeup": wakeup_figures, "pd": pd_figures, "vddl": vddl_figures}
+             "zcd": zcd_figures, "wakeup": wakeup_figures, "vddl": vddl_figures}
     if len(argv) < 2 or argv[1] not in modes:
-        print("usage: python3 -m measure.post harvest|events|fault|zcd|wakeup|pd|vddl [RUN_FOLDER]",
+        print("usage: python3 -m measure.post harvest|events|fault|zcd|wakeup|vddl [RUN_FOLDER]",
               file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
