@@ -32,9 +32,10 @@ design failures met on the way: docs/failures.md.
 
 Every row of signoff/vmsece.toml (the specification's rows from its locked copy, then the
 project's own from the design review, doc/design_review.rst), with its worst figure, where it
-fell, its margin to the limit and the view. Every figure comes from CI's run of commit 3bc4738
+fell, its margin to the limit and the view. Every figure comes from CI's run of commit d070a0c
 (`bash .ci/run` on a clean clone, empty HOME, 2026-12-25, its
-build/signoff/vmsece/spec/values.csv), except three: vmdiode_mismatch, nvc_mismatch and
+build/signoff/vmsece/spec/values.csv, the same file as that of CI's run of 3bc4738 the same
+morning), except three: vmdiode_mismatch, nvc_mismatch and
 nvc_trip_deep, which CI's run judges at tt alone (signoff/pending, mismatch_corners), give their
 worst over every corner from `signoff sim signoff/vmsece.toml vmd nvc --corner ss_cold,ff_hot`
 at commit b4a25ee (their blocks are unchanged since; the vmd and nvc decks have since gained
@@ -136,7 +137,7 @@ with its parameters from the same corner's block runs (bench model, docs/datashe
 | vhi_static | blk_vhi | vhi's own current | <= 10 nA | 4.392 nA | ff_hot vstore=3.0 | 5.608 nA | schematic |
 
 The zcd row per corner and VSTORE end (error_ns over the 20 samples of each, CI's run of
-3bc4738, the same to 0.1 ns as CI's run of 29ea914; the deck sets reltol 1e-3, and the run of
+d070a0c, the same to 0.1 ns as CI's run of 29ea914; the deck sets reltol 1e-3, and the run of
 65dc883 with 2e-4 is within 0.5 ns: mean,
 standard deviation, mean - 3 sigma .. mean + 3 sigma, ns; limit +-200 ns):
 
@@ -157,8 +158,8 @@ parameters, its curves and the charging record: docs/datasheet.md.
 
 ### Run cost
 
-CPU time of each bench in CI's run of commit 3bc4738 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores, 2026-12-25 04:33-05:55 UTC, 82 minutes in all, 78.5 of them in the rows of
+CPU time of each bench in CI's run of commit d070a0c (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores, 2026-12-25 06:06-07:20 UTC, 73 minutes in all, 70 of them in the rows of
 signoff/vmsece.toml), from the ngspice runs' own "Total analysis time" (`python3
 scripts/cputime.py FOLDER` over copies of that run's build/signoff/vmsece/spec and
 build/signoff/core/spec; the model bench's operating-point runs of the Verilog-A model print no
@@ -167,42 +168,44 @@ run's range and the bench's total:
 
 | bench | runs | CPU a run (s) | total (CPU-min) |
 |---|---|---|---|
-| core/core_zcd | 6 | 17-27 | 2.1 |
+| core/core_zcd | 6 | 14-17 | 1.6 |
 | vmsece/blk_pwr | 6 | 19-25 | 2.1 |
-| vmsece/blk_vddl | 3 | 10-14 | 0.6 |
-| vmsece/blk_vhi | 6 | 3-6 | 0.5 |
-| vmsece/deadstart | 3 | 15-16 | 0.8 |
-| vmsece/growup | 3 | 585-622 | 29.9 |
-| vmsece/halfcycle | 7 | 464-534 | 56.6 |
-| vmsece/lopen | 3 | 220-257 | 11.7 |
-| vmsece/model | 24 | 0-502 | 29.5 |
-| vmsece/modelpar | 18 | 4-37 | 4.4 |
-| vmsece/nvc | 29 | 7-11 | 4.2 |
-| vmsece/pd | 6 | 12-273 | 13.4 |
-| vmsece/pdrel | 3 | 527-634 | 28.6 |
-| vmsece/pkd | 3 | 32-36 | 1.7 |
-| vmsece/protect | 3 | 809-856 | 41.5 |
-| vmsece/refloop | 3 | 3-4 | 0.2 |
-| vmsece/sece | 3 | 479-516 | 25.2 |
-| vmsece/secehi | 3 | 355-414 | 19.6 |
-| vmsece/vddl_late | 3 | 118-133 | 6.2 |
-| vmsece/vmd | 23 | 8-10 | 3.4 |
-| vmsece/vmsece | 3 | 677-711 | 34.6 |
-| vmsece/wakeup | 3 | 220-247 | 11.6 |
-| vmsece/zcd | 120 | 114-176 | 285.3 |
-| all | 284 | | 613.6 |
+| vmsece/blk_vddl | 3 | 10-12 | 0.5 |
+| vmsece/blk_vhi | 6 | 4-7 | 0.5 |
+| vmsece/deadstart | 3 | 13-15 | 0.7 |
+| vmsece/growup | 3 | 457-492 | 23.7 |
+| vmsece/halfcycle | 7 | 351-448 | 47.3 |
+| vmsece/lopen | 3 | 196-228 | 10.4 |
+| vmsece/model | 24 | 0-392 | 23.5 |
+| vmsece/modelpar | 18 | 4-40 | 4.7 |
+| vmsece/nvc | 29 | 7-11 | 4.0 |
+| vmsece/pd | 6 | 10-246 | 11.8 |
+| vmsece/pdrel | 3 | 498-539 | 25.7 |
+| vmsece/pkd | 3 | 34-38 | 1.8 |
+| vmsece/protect | 3 | 697-772 | 36.8 |
+| vmsece/refloop | 3 | 3-3 | 0.1 |
+| vmsece/sece | 3 | 451-486 | 23.3 |
+| vmsece/secehi | 3 | 382-416 | 20.1 |
+| vmsece/vddl_late | 3 | 129-141 | 6.8 |
+| vmsece/vmd | 23 | 9-11 | 3.8 |
+| vmsece/vmsece | 3 | 630-696 | 33.3 |
+| vmsece/wakeup | 3 | 192-233 | 10.7 |
+| vmsece/zcd | 120 | 105-158 | 251.5 |
+| all | 284 | | 544.7 |
 
 That run ended `SIGNOFF PASS` for signoff/core.toml and for signoff/vmsece.toml, with every row
-met and the three planted faults of vmsece.toml caught in 173 s. The clone lay outside the
+met and the three planted faults of vmsece.toml caught in 177 s. The clone lay outside the
 project's parent folder, so its lock check was not applicable there; `signoff lock` in the
 project gives LOCK PASS. The table counts the ngspice runs of the rows alone; the faults'
-reruns, the logic and flow benches and the builds are not in it. The 613.6 CPU-minutes are
-2.6 times the plan's 240 (signoff/pending, cpu_budget; the attempts are in docs/failures.md).
-The zcd row is 46 % of it. This machine's speed moves from day to day: in CI's runs of the
-same decks on the evening of 2026-12-24 each bench's range of CPU time a run lay 1.5 to 1.8
-times higher (sece 741-908 CPU-s against 479-516 here, vmsece 1086-1304 against 677-711, a
-zcd sample 203-289 against 114-176), and an earlier CI run of these decks ran past CI's 2
-hours, so whether a run ends within them depends on the day's speed.
+reruns, the logic and flow benches and the builds are not in it. The 544.7 CPU-minutes are
+2.3 times the plan's 240 (signoff/pending, cpu_budget; the attempts are in docs/failures.md),
+and the zcd row is 46 % of them. CI's run of 3bc4738 earlier that morning, with the same
+netlists (d070a0c moved the fixture's solver line into a file of its own), took 82 minutes
+and 613.6 CPU-minutes. This machine's speed moves from day to day: in CI's runs of the same
+decks on the evening of 2026-12-24 each bench's range of CPU time a run lay 1.6 to 1.9 times
+higher (sece 741-908 CPU-s against 451-486 here, vmsece 1086-1304 against 630-696, a zcd
+sample 203-289 against 105-158), and an earlier CI run of these decks ran past CI's 2 hours,
+so whether a run ends within them depends on the day's speed.
 
 ### The main curves
 
